@@ -1,0 +1,18 @@
+* offset: modulator estimate at mid-span over 32 clocks, one mismatch sample a run
+
+.include $ROOT/benches/sources.spice
+
+.include $ROOT/benches/dut.spice
+.csparam tstop = {34.2*tclk}
+
+.control
+set num_threads=1
+* loosen reltol for the long transients: outputs agree within 0.1 mV with 1e-4 at half the time
+option reltol=1e-3
+save clk reset bit xmod.outp xmod.outn vin_src vrefp_src vrefn_src
+tran 1n $&tstop 0 $&tmax
+let outp = v(xmod.outp)
+let outn = v(xmod.outn)
+write offset.raw v(clk) v(reset) v(bit) outp outn v(vin_src) v(vrefp_src) v(vrefn_src)
+.endc
+.end

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by readers who had no part in
+it and worked concrete cases through it by hand. Each fault that they could
+show is listed here with its fix and with the test or run that covers it now.
+"Not yet" names the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Only the input pair was in the noise budget. Folding sources and sinks
+       in weak inversion add thermal and PMOS flicker noise: 33 uV against
+       22 uV.
+     - serious
+     - Folding sources and sinks in strong inversion with long channels;
+       every OTA device in the budget; Cs of 200 fF.
+     - noise bench at 85 C in both ranges at every corner, with each device
+       group's share printed
+   * - 2
+     - Stability held only in p2. In p1 the feedback factor is 0.93 with a
+       light load, so the crossover nears the folding pole (48 deg
+       differential, 34 deg common mode); reset was 47 deg.
+     - serious
+     - Loop gain measured in p1, p2 and reset; 50 fF cap_cmim output loads;
+       cascodes in weak inversion; 70 deg design target.
+     - stability bench, least margin of the three states, both loops, both
+       ranges, every corner
+   * - 3
+     - The common-mode margin was planned at exactly 60 deg and fell to
+       58 deg with the capacitors 10% low.
+     - serious
+     - 70 deg design target, checked with both capacitor corners and both
+       temperature ends.
+     - stability bench at every corner (ff corners carry cap bcs)
+   * - 4
+     - Output branches of 100 nA slewed for 430 of 470 ns at the span ends,
+       losing 0.7% of span.
+     - serious
+     - Output branches of 600 nA in the fast range, tail 600 nA.
+     - density bench at 5% and 95% of span (span_error_pct) at every corner
+   * - 5
+     - Range switch at the bias diode with no leakage rule: 15 grounded units
+       leak 8.9 nA each at ff and 85 C and cut every fast-range current to a
+       fifth.
+     - serious
+     - Common gates and a long series switch in the drain of the 15 units,
+       leaking under 1 nA at ff and 85 C.
+     - density and ota_gain at ff_1p08V_85C in the fast range; bias_check
+       bench prints every mirrored current in both ranges
+   * - 6
+     - The summing-node parasitic was 34 fF, but one input device alone adds
+       about 62 fF in weak inversion.
+     - minor
+     - Cp of about 80 fF budgeted, input gate area near 20 um2.
+     - stability and density benches, which simulate the real devices
+   * - 7
+     - CI time left out the planted faults and the real device count.
+     - minor
+     - Faults aimed at short benches; the 128-clock run timed at the
+       slowest corner.
+     - CI run time and the 128-clock CPU time in doc/design_notes.md
+   * - 8
+     - The power row covers the modulator only; the decimator's flops cost
+       about 15 uW a pixel in the fast range.
+     - minor
+     - The decimator's power comes from the flow's power report and stands
+       beside the modulator's in the datasheet; its accumulator clock is
+       gated.
+     - not yet: the decimator and its flow script
+   * - 9
+     - The 78 dB stretch is out of reach on the plan's own numbers.
+     - minor
+     - Printed as unmet from the start.
+     - not yet: the model's snr bench
+   * - 10
+     - Reset did not fit the 1024-tap frame.
+     - minor
+     - Reset is the first clock of each frame, tap 0, of weight 0.
+     - density and offset benches count N clocks after one reset clock;
+       not yet: the decimator bench at frame boundaries
+   * - 11
+     - Gate tunnelling of the input devices integrates on the floating
+       summing nodes in the slow range.
+     - minor
+     - Input gate area near 20 um2; the differential part counts in the
+       leakage budget.
+     - density bench at ff_1p08V_85C in the slow range; not yet: the
+       model's leakage fit
+   * - R2.1
+     - Dividing every current by 16 in the slow range takes the folding
+       sources and sinks out of strong inversion; their gm/I rises and the
+       slow-range noise reaches about 22.7 uV against 22 uV.
+     - serious
+     - Noise budgeted for each range; folding sources and sinks sized for
+       their slow-range gm with more gate area at the same W/L.
+     - noise bench in both ranges at every corner
+   * - R2.2
+     - Judging the density rows on the V_N-corrected estimate hides a
+       failing ones-density: a 10% input with a +1.85% circuit error gives
+       16 ones of 128 (2.5% error) but a corrected estimate within 1.85%.
+     - serious
+     - The density figures use ones/128 alone; the V_N correction serves
+       only the offset and agreement estimates.
+     - density post script; pytest case of this exact bitstream
+   * - R2.3
+     - Gating the accumulator clock with the bit blocks the readout and the
+       clearing of a frame whose last bit is 0.
+     - serious
+     - A tap-0 signal from the coefficient generator enables the
+       accumulator clock whatever the bit, and shifts in zeros.
+     - not yet: the decimator and its bench at frame boundaries

@@ -1,0 +1,98 @@
+"""Decimated noise estimate"""
+import numpy as np
+
+from .raw import read_raw
+
+BOLTZMANN = 1.380649e-23
+
+
+class NoiseError(ValueError):
+    """A noise analysis that cannot give the estimate."""
+
+
+def filter_power(frequency, rate, clocks):
+    """Return |W(f)|^2 of the normalised triangular filter of clocks taps at rate."""
+    taps = np.arange(clocks)
+    weights = np.minimum(taps, clocks - taps).astype(float)
+    weights /= weights.sum()
+    phase = np.exp(-2j * np.pi * np.outer(frequency / rate, taps))
+    return np.abs(phase @ weights) ** 2
+
+
+def device_spectra(vectors):
+    """Return the output noise density of each device, keyed by its instance path."""
+    names = [name.removeprefix("onoise_") for name in vectors if name.startswith("onoise_")]
+    names = [name for name in names if name != "spectrum"]
+    totals = [name for name in names if not any(name.startswith(other + "_") for other in names if other != name)]
+    if not totals:
+        raise NoiseError("the noise plot holds no device contributions (run .noise with a summary of 1)")
+    return {name: np.asarray(vectors["onoise_" + name]) for name in totals}
+
+
+def instance(name):
+    """Return the instance path of a device noise name, such as xmod.xota.xm1 for n.xmod.xota.xm1.nsg13_lv_nmos."""
+    parts = name.split(".")
+    if len(parts[0]) == 1:
+        parts = parts[1:]
+    if parts and parts[-1].startswith("nsg13_"):
+        parts = parts[:-1]
+    return ".".join(parts)
+
+
+def integrate(frequency, density_squared, low=0.0, high=np.inf):
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2:
+        raise NoiseError(f"fewer than two noise points between {low:.3g} and {high:.3g} Hz")
+    return float(np.trapezoid(density_squared[inside], frequency[inside]))
+
+
+def sampled_ktc(vectors):
+    """Return the noise variance that the p1 network leaves on Cs, from its .noise spectrum."""
+    frequency = np.asarray(vectors["frequency"]).real
+    return integrate(frequency, np.asarray(vectors["onoise_spectrum"]) ** 2)
+
+
+def estimate(sampling, ota, rate, clocks=1024, blocks=("xota", "xcmfb", "xbias")):
+    """Return the input-referred rms noise of the decimated output, and each device's variance in it as
+    (sampled, baseband): white noise sampled each clock, and noise below half the rate through the filter.
+
+    sampling: .noise across Cs in p1. ota: .noise of the integrator held in p2, output the differential
+    summing-node voltage (Cs leaves with its charge error over Cs, an input-referred error), input a
+    source in series with the OTA's positive gate.
+    """
+    frequency = np.asarray(ota["frequency"]).real
+    output = np.asarray(ota["onoise_spectrum"])
+    referred = np.asarray(ota["inoise_spectrum"])
+    if np.any(referred <= 0):
+        raise NoiseError("input-referred noise density is not positive")
+    transfer = (output / referred) ** 2
+    frame = rate / clocks
+    decimation = filter_power(frequency, rate, clocks)
+    share = 4 / (3 * clocks)
+
+    # kT/C of both halves in both phases
+    shares = {"kT/C of both halves": (4 * sampled_ktc(sampling) * share, 0.0)}
+
+    # OTA devices: sampled white noise above half the rate, filtered baseband noise below it
+    for name, density in device_spectra(ota).items():
+        path = instance(name)
+        if not any(part in blocks for part in path.split(".")):
+            continue
+        squared = density**2
+        sampled = integrate(frequency, squared, low=rate / 2) * share
+        baseband = integrate(frequency, squared / transfer * decimation, low=frame / 100, high=rate / 2)
+        shares[path] = (sampled, baseband)
+    if len(shares) == 1:
+        raise NoiseError(f"no device of {', '.join(blocks)} in the noise plot")
+    total = sum(sampled + baseband for sampled, baseband in shares.values())
+    return float(np.sqrt(total)), shares
+
+
+def report(sampling_path, ota_path, rate, clocks=1024):
+    sampling = read_raw(sampling_path)
+    ota = read_raw(ota_path)
+    for vectors, path in ((sampling, sampling_path), (ota, ota_path)):
+        for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+            if name not in vectors:
+                raise NoiseError(f"{path}: no vector {name!r}")
+    return estimate(sampling, ota, rate, clocks)

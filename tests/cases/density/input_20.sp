@@ -1,0 +1,16 @@
+input_20.sp: synthetic modulator run, 2 ones of 8, V_N -0.05120000000000008
+Vclk clk 0 PULSE(0 1.2 0 5e-09 5e-09 4.832812500000001e-07 9.765625e-07)
+Vreset reset 0 PWL(0 1.2 9.815625e-07 1.2 9.865625e-07 0)
+Vbit bit 0 PWL(0.0 0.0 1.958125e-06 0.0 1.963125e-06 1.2 2.9346875e-06 1.2 2.9396875e-06 0.0 5.864375e-06 0.0 5.869375e-06 1.2 6.8409375e-06 1.2 6.8459375e-06 0.0)
+Voutp outp 0 PWL(0.0 0.5 1.46984375e-06 0.5 1.47484375e-06 0.4865333333333333 2.44640625e-06 0.4865333333333333 2.45140625e-06 0.5397333333333334 3.42296875e-06 0.5397333333333334 3.42796875e-06 0.5262666666666667 4.3995312500000005e-06 0.5262666666666667 4.40453125e-06 0.5128 5.37609375e-06 0.5128 5.38109375e-06 0.49933333333333335 6.3526562500000005e-06 0.49933333333333335 6.3576562500000005e-06 0.5525333333333333 7.32921875e-06 0.5525333333333333 7.33421875e-06 0.5390666666666667 8.305781250000001e-06 0.5390666666666667 8.310781250000002e-06 0.5256000000000001 8.794062500000002e-06 0.5256000000000001 8.799062500000001e-06 0.5221)
+Voutn outn 0 PWL(0.0 0.5 1.46984375e-06 0.5 1.47484375e-06 0.5134666666666666 2.44640625e-06 0.5134666666666666 2.45140625e-06 0.46026666666666666 3.42296875e-06 0.46026666666666666 3.42796875e-06 0.47373333333333334 4.3995312500000005e-06 0.47373333333333334 4.40453125e-06 0.48719999999999997 5.37609375e-06 0.48719999999999997 5.38109375e-06 0.5006666666666666 6.3526562500000005e-06 0.5006666666666666 6.3576562500000005e-06 0.4474666666666666 7.32921875e-06 0.4474666666666666 7.33421875e-06 0.4609333333333333 8.305781250000001e-06 0.4609333333333333 8.310781250000002e-06 0.47439999999999993 8.794062500000002e-06 0.47439999999999993 8.799062500000001e-06 0.47789999999999994)
+Vvin vin_src 0 0.4808
+Vvrefp vrefp_src 0 0.8
+Vvrefn vrefn_src 0 0.4
+.control
+set num_threads=1
+op
+tran 2.44140625e-07 9.033203125000001e-06
+write input_20.raw v(clk) v(reset) v(bit) v(outp) v(outn) v(vin_src) v(vrefp_src) v(vrefn_src)
+.endc
+.end

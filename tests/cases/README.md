@@ -1,0 +1,17 @@
+# Test cases
+
+Each raw file here was written by ngspice (`ngspice -b DECK`) from the deck of the same name beside it, and its first line (`Title:`) names that deck. The decks hold plain PULSE and PWL sources only, so no PDK is needed. They are written by `generate.py`, which runs an ideal first-order modulator (Cs/Ci = 1/3, vrefn = 0.4 V, vrefp = 0.8 V) and turns its bits and integrator voltages into waveforms that follow the modulator's clock convention. You regenerate every case with `python3 generate.py` in this folder.
+
+| raw file | deck | clock | vdd | vin | clocks | ones | expected result |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| density/input_10.raw | density/input_10.sp | 1.024 MHz | 1.2 V | 0.44 V | 8 | 1 | error +2.5% of span |
+| density/input_20.raw | density/input_20.sp | 1.024 MHz | 1.2 V | 0.4808 V | 8 | 2 | error +4.8% of span |
+| density/input_50.raw | density/input_50.sp | 1.024 MHz | 1.2 V | 0.6 V | 8 | 4 | error 0 |
+| density/input_90.raw | density/input_90.sp | 1.024 MHz | 1.2 V | 0.7616 V | 8 | 7 | error -2.9% of span |
+| offset/offset.raw | offset/offset.sp | 64 kHz | 1.08 V | 0.6 V | 8 | 4 | offset +5 mV |
+| ascii/short.raw | ascii/short.sp | 1.024 MHz | 1.32 V | 0.7 V | 4 | 3 | offset -2 mV |
+| ascii/short_ascii.raw | ascii/short.sp | 1.024 MHz | 1.32 V | 0.7 V | 4 | 3 | offset -2 mV |
+
+The modulators of the offset cases integrate vin plus the offset, so their V_N-corrected estimate is off by exactly that offset. The density cases have no offset, so their estimate equals the ideal. Every deck kicks the integrator by 7 mV just after the rising edge that starts clock N+1, so a V_N read after that edge is caught.
+
+The ascii file holds two plots, the operating point and then the transient. All other files are binary with the transient alone.

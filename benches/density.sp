@@ -7,8 +7,8 @@
 
 .control
 set num_threads=1
-* loosen reltol for the long transients: outputs agree within 0.1 mV with 1e-4 at half the time
-option reltol=1e-3
+* loosen reltol for the long transients, as 1e-4 doubles their run time (see the design notes)
+option reltol=5e-4
 save clk reset bit xmod.outp xmod.outn vin_src vrefp_src vrefn_src
 foreach pct 5 10 50 90 95
   let vin = 0.4 + 0.4*$pct/100

@@ -9,8 +9,8 @@
 
 .control
 set num_threads=1
-* loosen reltol for the long transients: outputs agree within 0.1 mV with 1e-4 at half the time
-option reltol=1e-3
+* loosen reltol for the long transients, as 1e-4 doubles their run time (see the design notes)
+option reltol=5e-4
 save clk i(vdd)
 tran 1n $&tstop 0 $&tmax
 meas tran iavg avg i(vdd) from=$&tfrom to=$&tstop

@@ -18,8 +18,8 @@ Cbit2 bit2 0 5f
 
 .control
 set num_threads=1
-* loosen reltol for the long transients: outputs agree within 0.1 mV with 1e-4 at half the time
-option reltol=1e-3
+* loosen reltol for the long transients, as 1e-4 doubles their run time (see the design notes)
+option reltol=5e-4
 save xlow.outp xlow.outn xhigh.outp xhigh.outn vcm
 tran 1n $&tstop 0 $&tmax uic
 let cmlow_t = v(xlow.outp) + v(xlow.outn) - 2*v(vcm)

@@ -27,10 +27,10 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 ## Whole modulator
 
 - The operating point failed with every node at NaN. The set-reset latch that holds the bit is symmetric, so the operating point had no way to choose a state, and the clock generator's cross-coupled branches converged only by source stepping. The benches now start the bit at 0 (.ic) and give node sets for the clock phases (p2 at t = 0), the bias nodes and the integrator. Dynamic gmin stepping then converges at every corner in both ranges.
-- A 128-clock run stopped with "timestep too small" at the vin node at 96 us, with reltol = 1e-3 and no node sets. The same input ran to the end once the operating point had node sets. The vin node also carries 10 fF for the pixel's output wire, which a real source follower drives.
+- 128-clock runs stopped with "timestep too small" (ngspice names the vin node) at a clock edge: at tt in the offset bench and at ss_1p08V_85C in the density bench, with reltol = 1e-3. Just before the failure ngspice had taken one 0.4 ns step across the whole edge cascade (clock generator, p1, comparator). Tighter tolerances moved or removed the failure: the ss_1p08V_85C case ran to the end with reltol = 5e-4 and chgtol = 1e-15, and with chgtol = 1e-16 at reltol = 1e-3, which is slower; the tt case with reltol = 5e-4 alone and with chgtol = 1e-15 alone. The long transients use reltol = 5e-4 with chgtol = 1e-15. The vin node also carries 10 fF for the pixel's output wire, which a real source follower drives.
 - Starting from zero with a supply ramp takes about 30 us in the fast range before the integrator works: 100 nA charges the gate capacitance of the long mirror devices on vbn (about 4 pF) to 0.43 V, and the cascode and common-mode biases follow. The conversion benches therefore start from the operating point; the startup bench covers the ramp.
 - In one mismatch sample the held bit flipped when p1 fell, 4 ns into p2, and the measurement rejected the run. ngspice had stepped 0.4 ns across the whole p1 edge: its charge tolerance, chgtol, defaults to 10 fC, more than a logic node of a few fF ever holds, so the step control was blind on those nodes, and the set-reset latch landed in its other state. Every simulation now runs with chgtol = 1e-15. The latch flip did not recur.
-- A 128-clock transient of the whole modulator takes about 380 s of CPU at tt with reltol = 1e-3 and chgtol = 1e-15, against the plan's 60 s. The time points gather in the 20 ns after each clock edge, where the clock generator, the comparator and the switches all move. reltol = 1e-4 takes about twice as long, and the integrator outputs agreed within 0.1 mV over 12 clocks, so the long transients use 1e-3. The 60 s budget is not met.
+- A 128-clock transient of the whole modulator (179 MOS devices) takes about 7 minutes of CPU at ss_1p08V_85C with reltol = 5e-4 and chgtol = 1e-15, against the plan's 60 s. The time points gather in the 20 ns after each clock edge, where the clock generator, the comparator and the switches all move. Over 12 clocks at tt, reltol = 1e-3 and 1e-4 gave integrator outputs within 0.1 mV of each other, and 1e-4 took about twice as long. The 60 s budget is not met, and the density bench needs a 90-minute run limit.
 
 ## Measurement
 

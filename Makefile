@@ -5,6 +5,8 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/haadelta.toml
 CORNER ?= tt_1p20V_27C
 RANGE ?= 1
+# run ten simulations at once even on fewer cores, so that the ten density runs share one wave
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 10 ] && echo $$n || echo 10)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup convert test pytest signoff bench clean
@@ -28,7 +30,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 test: pytest signoff
 

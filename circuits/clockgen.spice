@@ -15,14 +15,14 @@ XMP1a go1 clkp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 XMP1b go1 p2db vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * delay p1 by the non-overlap gap
-* long weak devices into MOS gate loads set the gap; MOS rather than MIM, whose 55 mOhm series
-* resistor makes these fast nodes too stiff for ngspice's step control
-XMN1c sa1 go1 vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP1c sa1 go1 vdd vdd sg13_lv_pmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* long weak devices into MOS gate loads set the gap; twice the minimum width, as minimum-width
+* devices and MIM loads here stopped long transients with 'timestep too small'
+XMN1c sa1 go1 vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP1c sa1 go1 vdd vdd sg13_lv_pmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMC1an vss sa1 vss vss sg13_lv_nmos w=0.6u l=0.55u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMC1ap vdd sa1 vdd vdd sg13_lv_pmos w=0.6u l=0.55u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMN1d sb1 sa1 vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP1d sb1 sa1 vdd vdd sg13_lv_pmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN1d sb1 sa1 vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP1d sb1 sa1 vdd vdd sg13_lv_pmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMC1bn vss sb1 vss vss sg13_lv_nmos w=0.6u l=0.55u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMC1bp vdd sb1 vdd vdd sg13_lv_pmos w=0.6u l=0.55u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
@@ -41,12 +41,12 @@ XMP1h p1b e1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd
 
 * delay p1d behind p1
 * larger MOS gate loads keep the pair above 1 ns at ff and -40 C
-XMN1i ta1 e1 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP1i ta1 e1 vdd vdd sg13_lv_pmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN1i ta1 e1 vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP1i ta1 e1 vdd vdd sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMC1cn vss ta1 vss vss sg13_lv_nmos w=1u l=0.75u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC1cp vdd ta1 vdd vdd sg13_lv_pmos w=1u l=0.75u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN1j tb1 ta1 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP1j tb1 ta1 vdd vdd sg13_lv_pmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN1j tb1 ta1 vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP1j tb1 ta1 vdd vdd sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMC1dn vss tb1 vss vss sg13_lv_nmos w=1u l=0.75u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC1dp vdd tb1 vdd vdd sg13_lv_pmos w=1u l=0.75u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -69,12 +69,12 @@ XMP2a go2 clkn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 XMP2b go2 p1db vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * delay p2 by the non-overlap gap
-XMN2c sa2 go2 vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP2c sa2 go2 vdd vdd sg13_lv_pmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN2c sa2 go2 vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP2c sa2 go2 vdd vdd sg13_lv_pmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMC2an vss sa2 vss vss sg13_lv_nmos w=0.6u l=0.55u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMC2ap vdd sa2 vdd vdd sg13_lv_pmos w=0.6u l=0.55u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMN2d sb2 sa2 vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP2d sb2 sa2 vdd vdd sg13_lv_pmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN2d sb2 sa2 vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP2d sb2 sa2 vdd vdd sg13_lv_pmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMC2bn vss sb2 vss vss sg13_lv_nmos w=0.6u l=0.55u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMC2bp vdd sb2 vdd vdd sg13_lv_pmos w=0.6u l=0.55u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
@@ -91,12 +91,12 @@ XMN2h p2b e2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd
 XMP2h p2b e2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * delay p2d behind p2
-XMN2i ta2 e2 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP2i ta2 e2 vdd vdd sg13_lv_pmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN2i ta2 e2 vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP2i ta2 e2 vdd vdd sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMC2cn vss ta2 vss vss sg13_lv_nmos w=1u l=0.75u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC2cp vdd ta2 vdd vdd sg13_lv_pmos w=1u l=0.75u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN2j tb2 ta2 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP2j tb2 ta2 vdd vdd sg13_lv_pmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN2j tb2 ta2 vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP2j tb2 ta2 vdd vdd sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMC2dn vss tb2 vss vss sg13_lv_nmos w=1u l=0.75u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC2dp vdd tb2 vdd vdd sg13_lv_pmos w=1u l=0.75u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

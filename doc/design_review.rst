@@ -66,7 +66,7 @@ show is listed here with its fix and with the test or run that covers it now.
      - minor
      - Faults aimed at short benches; the 128-clock run timed at the
        slowest corner.
-     - CI run time and the 128-clock CPU time in doc/design_notes.md
+     - the 128-clock CPU time in the design notes
    * - 8
      - The power row covers the modulator only; the decimator's flops cost
        about 15 uW a pixel in the fast range.

@@ -40,7 +40,25 @@ In p1 (clk high) the positive sampling capacitor Cs holds vin against vcm, and t
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet) in the `signoff run` that `make test` started on 2026-12-20, over the five corners of the specification: tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C. The run took 70 minutes on 8 cores and ended SIGNOFF FAIL before the rows below were put on the pending list; with them listed it is SIGNOFF OPEN, not signed off.
+
+| Row | Limit | Result | Worst figure and where | Status |
+|---|---|---|---|---|
+| function_typical | at most 2% of span | fast range 0.47% (tt); slow range 5, 10 and 50% within 0.47%, the 90 and 95% conversions stopped | tt_1p20V_27C, both ranges | pending: ngspice stops |
+| function_corners | at most 2% of span | all 35 complete conversions of 50 within 0.47% | three of ten runs complete | pending: ngspice stops |
+| density | at most 2% of span | complete conversions at 10, 50 and 90% within 0.16% | three of ten runs complete | pending: ngspice stops |
+| ota_gain | at least 66 dB | 66.9 to 79.5 dB | 66.9 dB, ss_1p08V_85C fast | met |
+| offset | within +-20 mV at 3 sigma | 19 of 20 samples: -2.7 to 3.7 mV (mean 0.50 mV) | tt_1p20V_27C fast | pending: one sample stopped |
+| noise | at most 22 uV rms | 17.6 to 20.6 uV (estimate from .noise plus sampled kT/C) | 20.6 uV, ff_1p08V_85C slow, 85 C | met |
+| power_slow | at most 1.5 uW | 0.394 uW | tt_1p20V_27C | met |
+| power_fast | at most 10 uW | 4.15 uW | tt_1p20V_27C | met |
+| stability_dm | at least 60 deg | 68.2 to 74.0 deg | 68.2 deg, ff_1p32V_m40C fast | met |
+| stability_cm | at least 60 deg | 72.1 to 83.6 deg | 72.1 deg, ff_1p32V_m40C fast | met |
+| startup | at most 10 mV | 8 of 10 runs: 0.52 to 5.3 mV | 5.3 mV, ff_1p08V_85C slow | pending: two runs stopped |
+| agreement, snr, snr_stretch | model rows | no model yet | | pending: not built |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | decimator rows | no decimator yet | | pending: not built |
+
+The complete conversions give exactly the ideal count (7, 13, 64, 115 and 121 ones of 128 at 5, 10, 50, 90 and 95% of span), so their error is the count quantization alone. A third of the long transients stop with ngspice's "timestep too small" at a clock edge, mostly at 85 C; the design notes describe what was tried. The planted fault (the range switch gated by range instead of its inverse) is caught by power_slow.
 
 ## Getting started
 

@@ -27,7 +27,9 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 ## Whole modulator
 
 - The operating point failed with every node at NaN. The set-reset latch that holds the bit is symmetric, so the operating point had no way to choose a state, and the clock generator's cross-coupled branches converged only by source stepping. The benches now start the bit at 0 (.ic) and give node sets for the clock phases (p2 at t = 0), the bias nodes and the integrator. Dynamic gmin stepping then converges at every corner in both ranges.
-- 128-clock runs stopped with "timestep too small" at a clock edge, in six of ten density runs of one CI run (ngspice named vin or range, nodes fed through a resistor). At the failure the clock generator's delay chain was switching. Its delay capacitors were cap_cmim, whose model puts 55 mOhm in series with the plate, so a few fF of capacitance hung behind a node with a femtosecond time constant in the fastest part of the circuit. The delay loads are now NMOS and PMOS gate capacitors, and the weak delay devices are twice the minimum width (0.3 um): with MIM loads, and again with minimum-width devices, the failure fell on the squaring inverter just after the slow delay node, and each change ran a failing case past its failure point. The gap is now 8.4 ns and the p1-to-p1d delay 3.2 ns at ff_1p32V_m40C (tt: 11.8 and 4.5 ns), and the clock generator takes 0.87 pJ a clock at tt. Tolerances alone had only moved the failure: reltol = 5e-4 ran two cases to the end, while reltol = 5e-4 with chgtol = 3e-15 failed at another edge. A run that stops this way gives no figure and fails its row. The vin node also carries 10 fF for the pixel's output wire, which a real source follower drives.
+- 128-clock runs stop with "timestep too small" at a clock edge. ngspice names vin or range, nodes fed through a resistor, but at every failure examined the clock generator's slow delay chain was switching (a long, weak inverter charging its delay load, and the squaring inverter behind it). First the delay loads were cap_cmim, whose model puts 55 mOhm in series with the plate; then NMOS and PMOS gate capacitors; then the weak delay devices went from the minimum width to 0.3 um. Each change ran the failing case past its failure point, but the failure came back elsewhere: in the last CI run, 15 of the 50 density conversions stopped, 9 of them at 85 C and 2 at tt in the slow range. Tolerances alone had only moved the failure as well (reltol = 5e-4 ran two cases to the end, and reltol = 5e-4 with chgtol = 3e-15 failed at another edge). The cause is not found. A run that stops this way gives no figure and fails its row, and the rows stand on the pending list. The next step is a clock generator whose delays come from chains of ordinary inverters, with no slow node, and a look at the kit's gate-current model at these nodes.
+- With the wider delay devices the gap is 8.4 ns and the p1-to-p1d delay 3.2 ns at ff_1p32V_m40C (tt: 11.8 and 4.5 ns), and the clock generator takes 0.87 pJ a clock at tt.
+- The vin node carries 10 fF for the pixel's output wire, which a real source follower drives.
 - Starting from zero with a supply ramp takes about 30 us in the fast range before the integrator works: 100 nA charges the gate capacitance of the long mirror devices on vbn (about 4 pF) to 0.43 V, and the cascode and common-mode biases follow. The conversion benches therefore start from the operating point; the startup bench covers the ramp.
 - In one mismatch sample, run with reltol = 1e-3, the held bit flipped when p1 fell, 4 ns into p2, and the measurement rejected the run. ngspice had stepped 0.4 ns across the whole p1 edge: its charge tolerance, chgtol, defaults to 10 fC, more than a logic node of a few fF holds, so the step control was blind on those nodes, and the set-reset latch landed in its other state. chgtol = 1e-15 prevents it but doubles the time points; reltol = 5e-4 with the default chgtol also ran that sample correctly, and the long transients use it.
 - 128-clock runs stopped with "timestep too small" at a clock edge (ngspice names a node fed through a resistor, vin or range): at tt in the offset bench and at ss_1p08V_85C in the density bench, with reltol = 1e-3. Just before the failure ngspice had taken one 0.4 ns step across the whole edge cascade (clock generator, p1, comparator). Tighter tolerances moved or removed the failure but none removed it everywhere: reltol = 5e-4 ran both cases to the end, while reltol = 5e-4 with chgtol = 3e-15 failed the tt case at another edge. A run that stops this way gives no figure and fails its row. The vin node also carries 10 fF for the pixel's output wire, which a real source follower drives.

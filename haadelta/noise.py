@@ -56,9 +56,9 @@ def estimate(sampling, ota, rate, clocks=1024, blocks=("xota", "xcmfb", "xbias")
     """Return the input-referred rms noise of the decimated output, and each device's variance in it as
     (sampled, baseband): white noise sampled each clock, and noise below half the rate through the filter.
 
-    sampling: .noise across Cs in p1. ota: .noise of the integrator held in p2, output the differential
-    summing-node voltage (Cs leaves with its charge error over Cs, an input-referred error), input a
-    source in series with the OTA's positive gate.
+    sampling: .noise across Cs in p1. ota: .noise of the integrator held in p2, output the voltage between
+    the right plates of the two Cs (each Cs leaves with Cs times the noise across it, an input-referred
+    error), input a source in series with the OTA's positive gate.
     """
     frequency = np.asarray(ota["frequency"]).real
     output = np.asarray(ota["onoise_spectrum"])

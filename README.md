@@ -40,7 +40,7 @@ In p1 (clk high) the positive sampling capacitor Cs holds vin against vcm, and t
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) in the `signoff run` that `make test` started on 2026-12-20, over the five corners of the specification: tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C. The run took 70 minutes on 8 cores and ended SIGNOFF FAIL before the rows below were put on the pending list; with them listed it is SIGNOFF OPEN, not signed off.
+Every figure below comes from the schematic netlists (no layout is drawn yet) in the `signoff run` that `make test` started on 2026-12-20, over the five corners of the specification: tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C. The run took 70 minutes on 8 cores and ended SIGNOFF FAIL before the rows below were put on the pending list. With them listed, the same run should end SIGNOFF OPEN (not signed off); that verdict comes from reading how the pending list is applied, as no full run was made after the rows were listed.
 
 | Row | Limit | Result | Worst figure and where | Status |
 |---|---|---|---|---|

@@ -27,12 +27,11 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 ## Whole modulator
 
 - The operating point failed with every node at NaN. The set-reset latch that holds the bit is symmetric, so the operating point had no way to choose a state, and the clock generator's cross-coupled branches converged only by source stepping. The benches now start the bit at 0 (.ic) and give node sets for the clock phases (p2 at t = 0), the bias nodes and the integrator. Dynamic gmin stepping then converges at every corner in both ranges.
-- 128-clock runs stop with "timestep too small" at a clock edge. ngspice names vin or range, nodes fed through a resistor, but at every failure examined the clock generator's slow delay chain was switching (a long, weak inverter charging its delay load, and the squaring inverter behind it). First the delay loads were cap_cmim, whose model puts 55 mOhm in series with the plate; then NMOS and PMOS gate capacitors; then the weak delay devices went from the minimum width to 0.3 um. Each change ran the failing case past its failure point, but the failure came back elsewhere: in the last CI run, 15 of the 50 density conversions stopped, 9 of them at 85 C and 2 at tt in the slow range. Tolerances alone had only moved the failure as well (reltol = 5e-4 ran two cases to the end, and reltol = 5e-4 with chgtol = 3e-15 failed at another edge). A run that stops this way gives no figure and fails its row, and the rows stand on the pending list. After that CI run, two failing cases were rerun by hand with the bench's range pin changed. The tt slow-range case (90% input, stopped at 320 us) ran past its failure point both with 20 fF from range to ground and with range tied straight to its source, and the ss_1p08V_85C fast-range case (5% input, stopped at 26.9 us, ngspice naming vin) ran past it with the same 20 fF on range, with 50 fF on vin, and with both. The bench drives range through 1 kOhm into two small gates, a node of a few ps, which a real range line across the array, with its wire capacitance, is not. The benches were not changed and no CI run was made with that change, so the cause is a lead and not a finding; the next step is to give range and vin their wire capacitance and rerun every corner.
+- 128-clock runs stop with "timestep too small" at a clock edge. ngspice names vin or range, nodes fed through a resistor, but at every failure examined the clock generator's slow delay chain was switching (a long, weak inverter charging its delay load, and the squaring inverter behind it). Just before one failure ngspice had taken a single 0.4 ns step across the whole edge cascade (clock generator, p1, comparator). First the delay loads were cap_cmim, whose model puts 55 mOhm in series with the plate; then NMOS and PMOS gate capacitors; then the weak delay devices went from the minimum width to 0.3 um. Each change ran the failing case past its failure point, but the failure came back elsewhere: in the last CI run, 15 of the 50 density conversions stopped, 9 of them at 85 C and 2 at tt in the slow range. Tolerances alone had only moved the failure as well (reltol = 5e-4 ran two cases to the end, and reltol = 5e-4 with chgtol = 3e-15 failed at another edge). A run that stops this way gives no figure and fails its row, and the rows stand on the pending list. After that CI run, two failing cases were rerun by hand with the bench's range pin changed. The tt slow-range case (90% input, stopped at 320 us) ran past its failure point both with 20 fF from range to ground and with range tied straight to its source, and the ss_1p08V_85C fast-range case (5% input, stopped at 26.9 us, ngspice naming vin) ran past it with the same 20 fF on range, with 50 fF on vin, and with both. The bench drives range through 1 kOhm into two small gates, a node of a few ps, which a real range line across the array, with its wire capacitance, is not. The benches were not changed and no CI run was made with that change, so the cause is a lead and not a finding; the next step is to give range and vin their wire capacitance and rerun every corner.
 - With the wider delay devices the gap is 8.4 ns and the p1-to-p1d delay 3.2 ns at ff_1p32V_m40C (tt: 11.8 and 4.5 ns), and the clock generator takes 0.87 pJ a clock at tt.
 - The vin node carries 10 fF for the pixel's output wire, which a real source follower drives.
 - Starting from zero with a supply ramp takes about 30 us in the fast range before the integrator works: 100 nA charges the gate capacitance of the long mirror devices on vbn (about 4 pF) to 0.43 V, and the cascode and common-mode biases follow. The conversion benches therefore start from the operating point; the startup bench covers the ramp.
 - In one mismatch sample, run with reltol = 1e-3, the held bit flipped when p1 fell, 4 ns into p2, and the measurement rejected the run. ngspice had stepped 0.4 ns across the whole p1 edge: its charge tolerance, chgtol, defaults to 10 fC, more than a logic node of a few fF holds, so the step control was blind on those nodes, and the set-reset latch landed in its other state. chgtol = 1e-15 prevents it but doubles the time points; reltol = 5e-4 with the default chgtol also ran that sample correctly, and the long transients use it.
-- 128-clock runs stopped with "timestep too small" at a clock edge (ngspice names a node fed through a resistor, vin or range): at tt in the offset bench and at ss_1p08V_85C in the density bench, with reltol = 1e-3. Just before the failure ngspice had taken one 0.4 ns step across the whole edge cascade (clock generator, p1, comparator). Tighter tolerances moved or removed the failure but none removed it everywhere: reltol = 5e-4 ran both cases to the end, while reltol = 5e-4 with chgtol = 3e-15 failed the tt case at another edge. A run that stops this way gives no figure and fails its row. The vin node also carries 10 fF for the pixel's output wire, which a real source follower drives.
 - A 128-clock transient of the whole modulator (195 MOS devices) takes about 7 minutes of CPU at tt with reltol = 5e-4, against the plan's 60 s. The time points gather in the 20 ns after each clock edge, where the clock generator, the comparator and the switches all move; a larger maximum step saved nothing. Over 12 clocks at tt, reltol = 1e-3 and 1e-4 gave integrator outputs within 0.1 mV of each other, and 1e-4 took about twice as long. The 60 s budget is not met. The density bench has a 90-minute run limit, and `make test` runs ten simulations at once so that the ten density runs share one wave.
 
 ## Measurement

@@ -5,11 +5,16 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/haadelta.toml
 CORNER ?= tt_1p20V_27C
 RANGE ?= 1
+VIN ?= 0.6
 # run ten simulations at once even on fewer cores, so that the ten density runs share one wave
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 10 ] && echo $$n || echo 10)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup convert test pytest signoff bench clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := ota cmfb comparator
+CONFIGS := ota cmfb comparator haadelta
+
+.PHONY: setup convert test pytest signoff bench layout mismatch crossings clean
 
 setup: $(VENV)/.done
 
@@ -18,19 +23,38 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# Convert the five DC inputs at one corner and range
-convert: setup
-	signoff sim $(CONFIG) density --corner $(CORNER) --at range=$(RANGE)
+# Convert one DC input at one corner and range: make convert VIN=0.65
+convert: setup layout
+	signoff sim $(CONFIG) convert --corner $(CORNER) --at range=$(RANGE) --at vin=$(VIN) --out build/convert
+	cat build/convert/spec/convert/*/post.log
 
 # Run one bench at one corner: make bench BENCH=ota_gain
-bench: setup
+bench: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at range=$(RANGE)
+
+# Draw the blocks with Magic from their Tcl scripts
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+# Print the comparator's trip point and the DDA's common-mode error over 20 mismatch samples
+mismatch: setup layout
+	signoff sim signoff/comparator.toml comparator_offset --corner tt_1p20V_27C --samples 20
+	signoff sim signoff/cmfb.toml cmfb_block --corner tt_1p20V_27C --at range=1 --samples 20
+
+# Run each block's shortest bench at the crossings, outside CI; doc/crossings.md records the results
+crossings: setup layout
+	signoff sim benches/crossings.toml bias_check --schematic -j 2 --out build/crossings/bias
+	signoff sim benches/crossings.toml tgate_check clockgen_check comparator_check ota_gain --at range=0,1 -j 2 --out build/crossings/blocks
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	signoff run $(CONFIG) -j $(JOBS)
+# Sign off the drawn blocks first, then the whole converter
+signoff: setup layout
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml -j $(JOBS) || status=1; done; exit $$status
 
 test: pytest signoff
 

@@ -11,8 +11,8 @@ XO inp inn outp outn cmc vbn vbcn vbp vbcp vdd 0 ota
 XC outp outn vcm cmc vbn vdd 0 cmfb
 L1 outn inp 1meg
 L2 outp inn 1meg
-XCLP outp 0 cap_cmim w=5.72u l=5.72u
-XCLN outn 0 cap_cmim w=5.72u l=5.72u
+XCLP outp 0 cap_cmim w=9.95u l=9.95u
+XCLN outn 0 cap_cmim w=9.95u l=9.95u
 .ends core
 
 Vdd0 vdd0 0 {vdd}

@@ -13,7 +13,7 @@ Vrange range 0 {range*vdd}
 Vclk clksrc 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 Rclk clksrc clk 1k
 
-* hold +-1 mV at 0.5, 0.4 and 0.6 V and +-0.3 V at 0.5 V through 10 MOhm and 50 fF, as from the OTA
+* hold +-1 mV at 0.5, 0.4 and 0.6 V and +-0.3 V at 0.5 V through 10 MOhm and 150 fF, as from the OTA
 Vp1 sp1 0 0.5005
 Vn1 sn1 0 0.4995
 Vp2 sp2 0 0.4995
@@ -63,28 +63,28 @@ Rn10 sn10 inn10 100k
 Rp11 sp11 inp11 100k
 Rn11 sn11 inn11 100k
 
-XCp1 inp1 vss cap_cmim w=5.7u l=5.7u
-XCn1 inn1 vss cap_cmim w=5.7u l=5.7u
-XCp2 inp2 vss cap_cmim w=5.7u l=5.7u
-XCn2 inn2 vss cap_cmim w=5.7u l=5.7u
-XCp3 inp3 vss cap_cmim w=5.7u l=5.7u
-XCn3 inn3 vss cap_cmim w=5.7u l=5.7u
-XCp4 inp4 vss cap_cmim w=5.7u l=5.7u
-XCn4 inn4 vss cap_cmim w=5.7u l=5.7u
-XCp5 inp5 vss cap_cmim w=5.7u l=5.7u
-XCn5 inn5 vss cap_cmim w=5.7u l=5.7u
-XCp6 inp6 vss cap_cmim w=5.7u l=5.7u
-XCn6 inn6 vss cap_cmim w=5.7u l=5.7u
-XCp7 inp7 vss cap_cmim w=5.7u l=5.7u
-XCn7 inn7 vss cap_cmim w=5.7u l=5.7u
-XCp8 inp8 vss cap_cmim w=5.7u l=5.7u
-XCn8 inn8 vss cap_cmim w=5.7u l=5.7u
-XCp9 inp9 vss cap_cmim w=5.7u l=5.7u
-XCn9 inn9 vss cap_cmim w=5.7u l=5.7u
-XCp10 inp10 vss cap_cmim w=5.7u l=5.7u
-XCn10 inn10 vss cap_cmim w=5.7u l=5.7u
-XCp11 inp11 vss cap_cmim w=5.7u l=5.7u
-XCn11 inn11 vss cap_cmim w=5.7u l=5.7u
+XCp1 inp1 vss cap_cmim w=9.95u l=9.95u
+XCn1 inn1 vss cap_cmim w=9.95u l=9.95u
+XCp2 inp2 vss cap_cmim w=9.95u l=9.95u
+XCn2 inn2 vss cap_cmim w=9.95u l=9.95u
+XCp3 inp3 vss cap_cmim w=9.95u l=9.95u
+XCn3 inn3 vss cap_cmim w=9.95u l=9.95u
+XCp4 inp4 vss cap_cmim w=9.95u l=9.95u
+XCn4 inn4 vss cap_cmim w=9.95u l=9.95u
+XCp5 inp5 vss cap_cmim w=9.95u l=9.95u
+XCn5 inn5 vss cap_cmim w=9.95u l=9.95u
+XCp6 inp6 vss cap_cmim w=9.95u l=9.95u
+XCn6 inn6 vss cap_cmim w=9.95u l=9.95u
+XCp7 inp7 vss cap_cmim w=9.95u l=9.95u
+XCn7 inn7 vss cap_cmim w=9.95u l=9.95u
+XCp8 inp8 vss cap_cmim w=9.95u l=9.95u
+XCn8 inn8 vss cap_cmim w=9.95u l=9.95u
+XCp9 inp9 vss cap_cmim w=9.95u l=9.95u
+XCn9 inn9 vss cap_cmim w=9.95u l=9.95u
+XCp10 inp10 vss cap_cmim w=9.95u l=9.95u
+XCn10 inn10 vss cap_cmim w=9.95u l=9.95u
+XCp11 inp11 vss cap_cmim w=9.95u l=9.95u
+XCn11 inn11 vss cap_cmim w=9.95u l=9.95u
 
 Xc1 inp1 inn1 clk bit1 bitb1 vddc vss comparator
 Xc2 inp2 inn2 clk bit2 bitb2 vdd vss comparator
@@ -137,7 +137,6 @@ Xb11 bitb11 bitbl11 vdd vss inverter
 
 .control
 set num_threads=1
-option gear reltol=1e-4 noinit
 save vddc clk i(vddc) inp1 inn1 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11
 let tstop = 4.5*tclk
 let tmax = tclk/100

@@ -1,14 +1,13 @@
 * density: DC inputs through the whole modulator, 128 clocks after one reset clock
 
 .include $ROOT/benches/sources.spice
+.include $ROOT/benches/clock.spice
 
 .include $ROOT/benches/dut.spice
 .csparam tstop = {130.2*tclk}
 
 .control
 set num_threads=1
-* loosen reltol for the long transients, as 1e-4 doubles their run time (see the design notes)
-option reltol=5e-4
 save clk reset bit xmod.outp xmod.outn vin_src vrefp_src vrefn_src
 foreach pct 5 10 50 90 95
   let vin = 0.4 + 0.4*$pct/100
@@ -20,5 +19,8 @@ foreach pct 5 10 50 90 95
   write input_{$pct}.raw v(clk) v(reset) v(bit) outp outn v(vin_src) v(vrefp_src) v(vrefn_src)
   destroy all
 end
+
+* report the CPU time of the five conversions
+rusage time traniter tranpoints
 .endc
 .end

@@ -37,8 +37,8 @@ CPN sn vss 80f
 RDN sn outp 1g
 
 * output loads and comparator input
-XCLP outp vss cap_cmim w=5.72u l=5.72u
-XCLN outn vss cap_cmim w=5.72u l=5.72u
+XCLP outp vss cap_cmim w=9.95u l=9.95u
+XCLN outn vss cap_cmim w=9.95u l=9.95u
 CCP outp vss 4f
 CCN outn vss 4f
 .ends stage

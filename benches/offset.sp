@@ -1,14 +1,13 @@
 * offset: modulator estimate at mid-span over 32 clocks, one mismatch sample a run
 
 .include $ROOT/benches/sources.spice
+.include $ROOT/benches/clock.spice
 
 .include $ROOT/benches/dut.spice
 .csparam tstop = {34.2*tclk}
 
 .control
 set num_threads=1
-* loosen reltol for the long transients, as 1e-4 doubles their run time (see the design notes)
-option reltol=5e-4
 save clk reset bit xmod.outp xmod.outn vin_src vrefp_src vrefn_src
 tran 1n $&tstop 0 $&tmax
 let outp = v(xmod.outp)

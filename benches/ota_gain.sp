@@ -16,17 +16,20 @@ XCIP inp outn cap_cmim w=19.95u l=19.95u
 XCIN inn outp cap_cmim w=19.95u l=19.95u
 XCSP inp vcm cap_cmim w=11.5u l=11.5u
 XCSN inn vcm cap_cmim w=11.5u l=11.5u
-XCLP outp 0 cap_cmim w=5.72u l=5.72u
-XCLN outn 0 cap_cmim w=5.72u l=5.72u
+XCLP outp 0 cap_cmim w=9.95u l=9.95u
+XCLN outn 0 cap_cmim w=9.95u l=9.95u
 CCP outp 0 4f
 CCN outn 0 4f
 
 * Output servo
 * The servo sets the differential output to vtarget by driving the input
 * difference, which it holds scaled up by 1000 at node ctl so that the
-* microvolt-level input stays well above the solver tolerance.
+* microvolt-level input stays well above the solver tolerance. Its gain of
+* 1e4 still holds the output within about 10 uV of the target. With 1e6 the
+* operating point failed on the extracted netlist at the ss corners, because
+* ctl then settles only once the output error is below a picovolt.
 Vtarget target 0 0
-Eerr ctl 0 vol='1e6 * (v(target) - v(outp) + v(outn))'
+Eerr ctl 0 vol='1e4 * (v(target) - v(outp) + v(outn))'
 Rctl ctl 0 1meg
 Einp inpx vcm vol='0.0005 * v(ctl)'
 Einn innx vcm vol='-0.0005 * v(ctl)'

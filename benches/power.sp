@@ -1,6 +1,7 @@
 * power: modulator supply power after start-up, mid-span input
 
 .include $ROOT/benches/sources.spice
+.include $ROOT/benches/clock.spice
 
 .include $ROOT/benches/dut.spice
 .csparam tstop = {12.5*tclk}
@@ -9,8 +10,6 @@
 
 .control
 set num_threads=1
-* loosen reltol for the long transients, as 1e-4 doubles their run time (see the design notes)
-option reltol=5e-4
 save clk i(vdd)
 tran 1n $&tstop 0 $&tmax
 meas tran iavg avg i(vdd) from=$&tfrom to=$&tstop

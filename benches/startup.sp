@@ -1,6 +1,7 @@
 * startup: supply ramp with the OTA outputs started at either rail
 
 .include $ROOT/benches/sources.spice
+.include $ROOT/benches/clock.spice
 .csparam tcheck = {32.45*tclk}
 .csparam tstop = {32.5*tclk}
 
@@ -18,8 +19,6 @@ Cbit2 bit2 0 5f
 
 .control
 set num_threads=1
-* loosen reltol for the long transients, as 1e-4 doubles their run time (see the design notes)
-option reltol=5e-4
 save xlow.outp xlow.outn xhigh.outp xhigh.outn vcm
 tran 1n $&tstop 0 $&tmax uic
 let cmlow_t = v(xlow.outp) + v(xlow.outn) - 2*v(vcm)

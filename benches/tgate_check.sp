@@ -68,7 +68,6 @@ XCs3 s3b vss cap_cmim w=11.1u l=11.1u
 
 .control
 set num_threads=1
-option gear reltol=1e-4 noinit
 
 * report on-resistance and leakage
 op

@@ -16,8 +16,8 @@ XMTB1 sb1 vbn tb1 vss sg13_lv_nmos w=0.35u l=38u m=2 as=0.119p ad=0.119p ps=1.38
 XMUB1 tb1 vbn vss vss sg13_lv_nmos w=0.35u l=38u m=2 as=0.119p ad=0.119p ps=1.38u pd=1.38u ; as XMUA1
 XMTB2 sb2 vbn tb2 vss sg13_lv_nmos w=0.35u l=38u m=2 as=0.119p ad=0.119p ps=1.38u pd=1.38u ; as XMTA1
 XMUB2 tb2 vbn vss vss sg13_lv_nmos w=0.35u l=38u m=2 as=0.119p ad=0.119p ps=1.38u pd=1.38u ; as XMUA1
-XMRA sa1 vdd sa2 vss sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; about 350 kOhm, holds the fast-range cm crossover near 4 MHz
-XMRB sb1 vdd sb2 vss sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matched to XMRA
+XMRA sa1 vdd sa2 vss sg13_lv_nmos w=0.15u l=24u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; about 700 kOhm, holds the fast-range cm crossover near 5 MHz with the doubled OTA tail
+XMRB sb1 vdd sb2 vss sg13_lv_nmos w=0.15u l=24u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matched to XMRA
 XMA1 na outp sa1 vss sg13_lv_nmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; moderate inversion in the fast range, lower gm/I for cm margin
 XMA2 nb vcm sa2 vss sg13_lv_nmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to XMA1
 XMB1 nb vcm sb2 vss sg13_lv_nmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to XMA1
@@ -29,7 +29,7 @@ XMB2 na outn sb1 vss sg13_lv_nmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XMLA na na vdd vdd sg13_lv_pmos w=1u l=0.5u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, pole at na far above the cm crossover
 XMLB nb nb vdd vdd sg13_lv_pmos w=1u l=0.5u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; keeps the vcm side at the same drain voltage
 XMMA cmc na vdd vdd sg13_lv_pmos w=2u l=0.5u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2:1 copy of the sensed current
-XMD cmc cmc vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; one finger of the OTA tail, 1:3
+XMD cmc cmc vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; one finger of the OTA tail, 1:6
 
 * Integral path
 * x integrates the difference of the na and nb currents, so the loop settles

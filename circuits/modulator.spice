@@ -39,11 +39,12 @@ XCin2 sumn outp cap_cmim w=11.5u l=11.5u
 XCin3 sumn outp cap_cmim w=11.5u l=11.5u
 Xrsn sumn outp rst rstb vdd vss tgate
 
-* 50 fF output loads damp the hold phase and reset
-XClp outp vss cap_cmim w=5.72u l=5.72u
-XCln outn vss cap_cmim w=5.72u l=5.72u
+* 150 fF output loads damp the hold phase and reset
+XClp outp vss cap_cmim w=9.95u l=9.95u
+XCln outn vss cap_cmim w=9.95u l=9.95u
 
-* estimate wire loads and MIM bottom-plate capacitance to substrate
+* estimate wire loads between blocks and MIM bottom-plate capacitance to substrate
+* The drawn OTA, DDA and comparator carry their own extracted wiring.
 Cwsp sump vss 10f
 Cwsn sumn vss 10f
 Cwop outp vss 12f

@@ -4,11 +4,11 @@
 
 * Input pair and tail
 * The tail takes its gate from the CMFB, so the common-mode loop sets the
-* tail current to twice the difference of folding source and sink, plus the
-* cascode-bias current that XMBD returns into the tail.
+* tail current to twice the difference of folding source and sink, 1.2 uA in
+* the fast range, plus the cascode-bias current that XMBD returns into the tail.
 XM1 dn inp tail vss sg13_lv_nmos w=14u l=1.4u as=4.76p ad=4.76p ps=28.68u pd=28.68u ; weak inversion, 20 um2 for flicker against gate leakage and Cp
 XM2 dp inn tail vss sg13_lv_nmos w=14u l=1.4u as=4.76p ad=4.76p ps=28.68u pd=28.68u ; matched to XM1
-XMT tail cmc vss vss sg13_lv_nmos w=0.15u l=0.5u m=3 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; three cmc-diode fingers, narrow to stay above leakage at ff 85 C in the slow range
+XMT tail cmc vss vss sg13_lv_nmos w=0.15u l=0.5u m=6 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; six cmc-diode fingers, narrow to stay above leakage at ff 85 C in the slow range
 
 * Input cascodes
 * The input devices alone load the folding nodes with about 0.3 uS, which
@@ -26,11 +26,13 @@ XMBD vbci vbci tail vss sg13_lv_nmos w=0.35u l=5u as=0.119p ad=0.119p ps=1.38u p
 * Sized for the slow range: at one sixteenth of the current the overdrive
 * falls to about 60 mV and gm/I roughly triples, so each device has twice the
 * gate area of the plan for its current at the same W/L. The output branch
-* runs at 300 nA with 600 nA folding sources, which keeps the 300 nA slew
-* current per side; the 400 nA branch of the first cut left the NMOS stack
-* too little headroom below a 0.4 V output at ff 85 C.
-XMP1 fn vbp vdd vdd sg13_lv_pmos w=0.8u l=22u m=6 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; six vbp-diode fingers, 600 nA
-XMP2 fp vbp vdd vdd sg13_lv_pmos w=0.8u l=22u m=6 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; matched to XMP1
+* runs at 300 nA, which is the slew current per side and leaves the NMOS stack
+* its headroom below a 0.4 V output at ss 85 C. The 900 nA folding sources
+* give each input device 600 nA, twice the output branch: in weak inversion
+* the gain goes with that ratio, and the larger gm_in refers the folding
+* sources' and sinks' noise to the input at a quarter of the power.
+XMP1 fn vbp vdd vdd sg13_lv_pmos w=0.8u l=22u m=9 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; nine vbp-diode fingers, 900 nA
+XMP2 fp vbp vdd vdd sg13_lv_pmos w=0.8u l=22u m=9 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; matched to XMP1
 XMN1 sn vbn vss vss sg13_lv_nmos w=0.35u l=38u m=3 as=0.119p ad=0.119p ps=1.38u pd=1.38u ; three bias-unit fingers, 300 nA
 XMN2 sp vbn vss vss sg13_lv_nmos w=0.35u l=38u m=3 as=0.119p ad=0.119p ps=1.38u pd=1.38u ; matched to XMN1
 

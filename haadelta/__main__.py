@@ -44,6 +44,18 @@ def density(directory, clocks):
     print(f"span_error_pct = {max(abs(error) for _, error in results):.4f}")
 
 
+def convert(directory, clocks, gain):
+    path = directory / "convert.raw"
+    print(f"reading {path}", flush=True)
+    conversion = load(path, clocks)
+    print("bits " + "".join(str(bit) for bit in conversion.bits))
+    print(f"input {1000 * conversion.vin:.2f} mV, {100 * conversion.ideal:.3f}% of span: {conversion.ones} ones "
+          f"of {clocks}, final integrator voltage {1000 * conversion.final:+.3f} mV", flush=True)
+    print(f"density_pct = {100 * conversion.density:.4f}")
+    print(f"estimate_pct = {100 * conversion.estimate(gain):.4f}")
+    print(f"estimate_error_pct = {100 * (conversion.estimate(gain) - conversion.ideal):.4f}")
+
+
 def offset(directory, clocks, gain):
     path = directory / "offset.raw"
     print(f"reading {path}", flush=True)
@@ -71,7 +83,7 @@ def noise(directory, rate):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m haadelta",
                                      description="Measure the modulator bitstream in ngspice raw files.")
-    parser.add_argument("bench", choices=("density", "offset", "noise"))
+    parser.add_argument("bench", choices=("density", "convert", "offset", "noise"))
     parser.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="folder of the raw files (default $SIGNOFF_DIR)")
     parser.add_argument("--clocks", type=positive_integer, default=128, help="clocks after reset (default 128)")
@@ -85,6 +97,8 @@ def main(arguments=None):
     try:
         if options.bench == "density":
             density(directory, options.clocks)
+        elif options.bench == "convert":
+            convert(directory, options.clocks, options.gain)
         elif options.bench == "offset":
             offset(directory, options.clocks, options.gain)
         else:

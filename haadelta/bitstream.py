@@ -160,9 +160,10 @@ def read_conversion(vectors, clocks=128):
     logic_level(time, reset, fall - (1 - MARGIN) * period, fall - MARGIN * period, supply, "reset in clock 0")
     logic_level(time, reset, fall + MARGIN * period, edges[-1], supply, "reset after clock 0")
 
-    # check that the bit changes only while clk is high (phase p1)
+    # check that the bit changes only once clk has left its low level (phase p1)
+    # A slow clock edge reaches the clock generator's switching point below half supply.
     for change in crossings(time, bit, threshold, 0):
-        if edges[0] < change < edges[-1] and np.interp(change, time, clk) < threshold:
+        if edges[0] < change < edges[-1] and np.interp(change, time, clk) < LOW * supply:
             raise MeasureError(f"bit changes at {change * 1e6:.4f} us while clk is low; is the clock phase swapped?")
 
     # read each bit in the clk-low half of its clock

@@ -117,3 +117,19 @@ def test_density_ignores_final_voltage():
     assert conversion.error_pct == pytest.approx(2.5, abs=1e-9)
     assert abs(conversion.error_pct) > 2
     assert 100 * (conversion.estimate() - conversion.ideal) == pytest.approx(100 * (16 - 0.83) / 128 - 10, abs=1e-9)
+
+
+def test_bit_change_on_a_slow_rising_edge():
+    # the bit crosses half supply 7.5 ns after each 5 ns clock rise begins
+    early = vectors("density/input_50.raw")
+    time = early["time"]
+    bit = early["v(bit)"]
+
+    # accept a change where clk has risen to a third of the supply, as with a slow edge
+    early["v(bit)"] = np.interp(time + 5.8333e-9, time, bit)
+    assert read_conversion(early, 8).ones == 4
+
+    # refuse a change where clk is still at a tenth of the supply
+    early["v(bit)"] = np.interp(time + 7.0e-9, time, bit)
+    with pytest.raises(MeasureError, match="while clk is low"):
+        read_conversion(early, 8)

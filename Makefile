@@ -32,12 +32,16 @@ convert: setup layout
 bench: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at range=$(RANGE)
 
-# Draw the blocks with Magic from their Tcl scripts
-layout: $(LAYOUTS:%=build/layout/%.gds)
+# Draw the blocks with Magic from their Tcl scripts, and extract them with merged fingers
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/merged/%.spice)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+build/merged/%.spice: build/layout/%.gds circuits/%.spice setup
+	signoff extract signoff/$*.toml $* --to build/extracted
+	$(PYTHON) -m haadelta.merge build/extracted/$*.spice $@
 
 # Print the comparator's trip point and the DDA's common-mode error over 20 mismatch samples
 mismatch: setup layout

@@ -39,7 +39,7 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
-build/merged/%.spice: build/layout/%.gds circuits/%.spice setup
+build/merged/%.spice: build/layout/%.gds circuits/%.spice | setup
 	signoff extract signoff/$*.toml $* --to build/extracted
 	$(PYTHON) -m haadelta.merge build/extracted/$*.spice $@
 

@@ -16,6 +16,8 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 - A weak-inversion DDA is linear only to about 70 mV, so at full output swing it lost common-mode sensing. Each DDA input device has its own tail with a triode link to its partner.
 - The output common mode was 28 mV off vcm at ff_1p08V_85C. A diode-loaded DDA leaves an error of the current mismatch over its transconductance, and its loop gain was only about 20. An integral path now compares the two DDA branch currents on a 200 fF node and trims the tail drive, so the loop settles where the pairs balance. The common mode is within 2 mV at zero output everywhere; at 0.2 V of differential output it moves by up to 9.9 mV in the slow range at ff_1p32V_m40C.
 - The DDA tails were single units whose current changed by 1.3% for 50 mV at 6 nA, which read as 6 mV of common-mode error at full swing in the slow range. Each tail is now two units in series.
+- The gain was 66.9 dB at ss_1p08V_85C in the fast range and 68.0 dB at ff_1p08V_85C in the slow range, too close to the 66 dB limit to leave room for the drawn blocks. At a 0.4 V output the strong-inversion sink needs 0.29 V at ss and 85 C, which pushes its cascode into triode (0.09 V across against a 0.13 V saturation voltage). Widening the bias unit to lower the sink's overdrive mended the fast range but cost 0.4 dB in the slow range, and was not kept. The folding sources now carry 900 nA, so each input device carries 600 nA, twice the 300 nA output branch. In weak inversion the gain goes with that ratio, so the least gain over +-0.2 V rose to 71.9 dB at every corner and range, and the noise fell from 20.5 to 18.2 uV at ff_1p08V_85C in the slow range, because the folding sources and sinks are referred to the input through twice the gm.
+- The doubled tail current needed six tail fingers, which doubled the common-mode loop gain: the common-mode margin fell to 49 deg in p1 at ff_1p32V_m40C in the fast range, and the differential margin to 57 deg. The DDA's triode links are now twice as long (L = 24 um) and the output loads are 150 fF instead of 50 fF. The least margins are now 66.1 deg differential and 69.1 deg common mode.
 
 ## Switches, clock and comparator
 
@@ -24,15 +26,31 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 - An input pair of 1 um2 a device gave about 6.7 mV of comparator offset (sigma). 2 um2 and latch devices of L = 0.3 um give about 4.8 mV, from 12 informal mismatch samples at tt.
 - The transmission gate cannot drive its PMOS gate 0.4 V beyond its source at the top of the span: vdd - 0.8 V is 0.28 V at 1.08 V. Its leakage with 0.1 V across is 3.9 pA at ff_1p08V_85C, about 0.1 mV over 15.6 us on 600 fF, so the leakage rule's gate margin is not met there and the leakage is small anyway.
 
+## Clock generator
+
+- The first generator set its gap with L = 4 um inverters into MOS-gate loads. Its gap was 11.8 ns at tt, it was 64 of the modulator's MOS devices, and its slow edges took a third of the CPU of a conversion. One long transient stopped where the output of its L = 2 um delay inverter was kicked from 1.26 to 1.35 V, above the supply, by the squaring inverter behind it. The generator is now two NOR gates, each followed by four minimum-width delay inverters of L = 0.5 um that drive only their twins, and a chain of four phase drivers (44 devices). The gap is 0.82 ns at tt and 0.55 ns at ff_1p32V_m40C (clockgen_check), the same with 0.5 ns and 5 ns input clock edges, and p1d follows p1 by 0.17 ns at tt. Minimum-length delay stages gave only 0.29 ns at tt and 0.19 ns at ff_1p32V_m40C.
+
 ## Whole modulator
 
-- The operating point failed with every node at NaN. The set-reset latch that holds the bit is symmetric, so the operating point had no way to choose a state, and the clock generator's cross-coupled branches converged only by source stepping. The benches now start the bit at 0 (.ic) and give node sets for the clock phases (p2 at t = 0), the bias nodes and the integrator. Dynamic gmin stepping then converges at every corner in both ranges.
-- 128-clock runs stop with "timestep too small" at a clock edge. ngspice names vin or range, nodes fed through a resistor, but at every failure examined the clock generator's slow delay chain was switching (a long, weak inverter charging its delay load, and the squaring inverter behind it). Just before one failure ngspice had taken a single 0.4 ns step across the whole edge cascade (clock generator, p1, comparator). First the delay loads were cap_cmim, whose model puts 55 mOhm in series with the plate; then NMOS and PMOS gate capacitors; then the weak delay devices went from the minimum width to 0.3 um. Each change ran the failing case past its failure point, but the failure came back elsewhere: in the last CI run, 15 of the 50 density conversions stopped, 9 of them at 85 C and 2 at tt in the slow range. Tolerances alone had only moved the failure as well (reltol = 5e-4 ran two cases to the end, and reltol = 5e-4 with chgtol = 3e-15 failed at another edge). A run that stops this way gives no figure and fails its row, and the rows stand on the pending list. After that CI run, two failing cases were rerun by hand with the bench's range pin changed. The tt slow-range case (90% input, stopped at 320 us) ran past its failure point both with 20 fF from range to ground and with range tied straight to its source, and the ss_1p08V_85C fast-range case (5% input, stopped at 26.9 us, ngspice naming vin) ran past it with the same 20 fF on range, with 50 fF on vin, and with both. The bench drives range through 1 kOhm into two small gates, a node of a few ps, which a real range line across the array, with its wire capacitance, is not. The benches were not changed and no CI run was made with that change, so the cause is a lead and not a finding; the next step is to give range and vin their wire capacitance and rerun every corner.
-- With the wider delay devices the gap is 8.4 ns and the p1-to-p1d delay 3.2 ns at ff_1p32V_m40C (tt: 11.8 and 4.5 ns), and the clock generator takes 0.87 pJ a clock at tt.
-- The vin node carries 10 fF for the pixel's output wire, which a real source follower drives.
-- Starting from zero with a supply ramp takes about 30 us in the fast range before the integrator works: 100 nA charges the gate capacitance of the long mirror devices on vbn (about 4 pF) to 0.43 V, and the cascode and common-mode biases follow. The conversion benches therefore start from the operating point; the startup bench covers the ramp.
-- In one mismatch sample, run with reltol = 1e-3, the held bit flipped when p1 fell, 4 ns into p2, and the measurement rejected the run. ngspice had stepped 0.4 ns across the whole p1 edge: its charge tolerance, chgtol, defaults to 10 fC, more than a logic node of a few fF holds, so the step control was blind on those nodes, and the set-reset latch landed in its other state. chgtol = 1e-15 prevents it but doubles the time points; reltol = 5e-4 with the default chgtol also ran that sample correctly, and the long transients use it.
-- A 128-clock transient of the whole modulator (195 MOS devices) takes about 7 minutes of CPU at tt with reltol = 5e-4, against the plan's 60 s. The time points gather in the 20 ns after each clock edge, where the clock generator, the comparator and the switches all move; a larger maximum step saved nothing. Over 12 clocks at tt, reltol = 1e-3 and 1e-4 gave integrator outputs within 0.1 mV of each other, and 1e-4 took about twice as long. The 60 s budget is not met. The density bench has a 90-minute run limit, and `make test` runs ten simulations at once so that the ten density runs share one wave.
+- The operating point failed with every node at NaN. The set-reset latch that holds the bit is symmetric, so the operating point had no way to choose a state. The benches start the bit at 0 (.ic v(bit)=0); without it the latch may settle mid-rail (0.64 V at ff_1p32V_m40C), which the first p1 decision overwrites.
+- At ss_1p08V_m40C, a deck with the clock generator and the feedback select alone, or the whole modulator without node sets, lost its operating point: the first direct Newton iteration of the sparse solver gave NaN on every node, gmin and source stepping then failed, and the transient operating point left the integrator outputs at 0.29 V. The off devices at -40 C leave nodes between two of them (the NOR stacks) with well under 1e-13 S. Skipping that first iteration (option noopiter, so gmin stepping starts at once) converges at every corner in both ranges with no node sets, and the configuration sets it; the KLU solver converged too but breaks .noise. The benches' node sets are gone.
+- Long transients stopped with "timestep too small" at clock edges: 15 of the 50 density conversions of the first netlists. The configuration now puts 1 fF from every node to ground (cshunt = 1e-15), the least wiring that any drawn node has, the clock generator has fast edges, and the bench-driven nets have their drivers and line loads (benches/sources.spice, benches/clock.spice). The density matrix on these schematics then stopped in 2 of 50 conversions, both on a rising clock edge while the comparator regenerated from a near-zero input: ss_1p08V_85C in the fast range at 50% of span (58.111 us, 6 ns after the edge) and ff_1p32V_m40C in the slow range at 5% of span (1.89844 ms). In both, the last accepted points show the latch outputs still near mid-rail (0.37 to 0.47 V on the falling side) while the first buffer inverter and the set-reset latch input switched. The ff_1p32V_m40C stop came at the same instant with the KLU solver and with second-order Gear, so it is not the solver's pivoting, and 2 fF from every node ran it through. Twenty-four comparators held at inputs from 1 mV down to 1 pV for 20 clocks did not stop at either corner, so a near-zero input alone does not cause it. With chgtol = 2e-15 and the OTA, DDA and comparator extracted one device a finger, the matrix ran all 50 conversions with no stop, each at the ideal count (run of 2026-12-21).
+- In a mismatch sample run with reltol = 1e-3, the held bit flipped when p1 fell. ngspice had stepped 0.4 ns across the whole p1 edge: its charge tolerance, chgtol, defaults to 10 fC, more than a logic node of a few fF holds, so the step control was blind on those nodes. On the present netlists reltol = 1e-3 (and 5e-4 with trtol = 20) again took one 0.65 ns step across the clock-edge cascade and showed the bit changing before the clock pin rose. reltol = 5e-4 gives the same 32 bits as 1e-4 and 2e-5 at 0.5731 V at tt in the fast range, with V_N of -20.003, -20.008 and -20.107 mV.
+- With 5 ns edges on the clock pin (the clock_edges bench, slow range, ff_1p08V_85C, 0.5731 V), the conversion read 46.9% of span against 43.3% with 0.5 ns edges. The set-reset latch that holds the bit flipped in single time steps of 0.6 ns while the slow clock ramp was the only thing moving, before p1 rose, and the feedback select then took the wrong reference at the end of p2d. The latch nodes hold 2 to 8 fC, below the default chgtol, so the step control did not watch them. Over 13 clocks, chgtol of 5e-15, 2e-15, 1e-15 and 1e-16 all gave the same bits and V_N within 0.5 mV, and the default did not. chgtol = 2e-15, just below the charge of a 2 fF logic node, is set once in the configuration with reltol = 5e-4. On a 32-clock fast-range conversion with the drawn blocks it costs 8% more CPU than the default and gives the same bits; chgtol = 1e-15 cost 75% more.
+- The measurement refused the 5 ns run even after that, because the bit changed while the clock pin was at 0.37 V, below half supply: the clock generator's input inverter switches there. The check now refuses a bit change only while clk is below a fifth of the supply, and a pytest case holds both sides of that level.
+- Starting from zero with a supply ramp takes about 15 us in the fast range before the integrator works: 100 nA charges the gate capacitance of the long mirror devices on vbn (about 4 pF), and the cascode and common-mode biases follow. The conversion benches therefore start from the operating point; the startup bench covers the ramp.
+- The startup bench missed its row at ff_1p08V_85C in the fast range with 21.9 mV, from either rail, in the CI run of 2026-12-21 (the other nine cases 0.3 to 6.6 mV). vbp carries about 3 pF of folding-source gates and vbcn 2 pF of cascode gates, and each was charged by one 100 nA branch, so the bias was still settling after 25 us. While the OTA outputs sat near ground, the DDA's integrating node x wound up to the supply, and it was still unwinding at the 32nd clock. Three units now feed vbp and two feed vbcn, at the same current density, for 0.36 uW more in the fast range at tt. The same case then read 1.5 mV, and the fast range at the other four corners 0.3 to 1.8 mV. A DDA integrating capacitor of 50 fF in place of 200 fF gave 4.1 mV on its own and 1.3 mV with the faster bias, so it was left at 200 fF.
+- A 128-clock conversion with the drawn blocks took 13 to 15 minutes of ngspice analysis time in a density matrix run on 2026-12-21, ten runs at once on 8 cores with one device a finger, against the plan's 60 s. signoff's extraction lists every finger and dummy as a device, so the three drawn blocks grew from 65 to 149 devices, and a 32-clock conversion took 1.56 times as long as with the schematics. haadelta.merge now joins the parallel fingers of that extraction into one device with m and leaves out the shorted dummies (signoff checks the result against the schematic and Magic's capacitance): the same 32 clocks gave the same bits and V_N within 7 uV in 36% less CPU. What remains is the time points: they gather in the 4 ns after each clock edge, where about twenty gate transitions of the clock generator, the comparator and the feedback select follow one another. Removing the generator's whole delay chain saved only a quarter of the Newton iterations, a maximum step of tclk/10 saved 6%, and looser tolerances gave wrong edges (above). Each iteration costs about 2 ms for the modulator and its bench buffers.
+
+## Drawn blocks
+
+- The OTA's output cascodes drawn as four 7.5 um fingers lost 7 dB of extracted gain at tt in the fast range (81.8 to 74.7 dB): the narrow fingers need about 30 mV more gate drive, which pulled the sink drains from 0.27 to 0.24 V, towards triode. They are drawn as single 30 um fingers. The sinks sit only 20 to 30 mV above their knee, so any change to the cascodes' width must be checked on the extracted gain.
+- The first symmetric comparator had about -1.4 mV of offset in its extraction, and its own bench failed 22 to 36 of 72 decisions at +-1 mV. Couplings of a few hundredths of a fF turn into 10 to 15 mV/fF of offset here. The clock risers moved to Metal5, the crossing stubs were matched, and a longer Metal3 arm on x1 balances the rest; the extracted trip point is now within -0.4 to +0.1 mV at every corner and input common mode.
+- The ota_gain bench's servo had a gain of 1e6, so ctl settled only once the output error was under a picovolt, and the operating point failed on the extracted OTA at the ss corners. A gain of 1e4 still holds the output within about 10 uV of the target.
+
+## Mismatch of the comparator and the DDA
+
+`make mismatch` printed these from 20 samples at tt_1p20V_27C on the extracted blocks (run of 2026-12-21), for the model to use; no row judges them. The comparator's trip point had a mean of 0.04 mV and a sigma of 3.28 mV (-5.3 to +6.5 mV). The DDA's common-mode error at zero differential output, in the fast range, had a mean of 1.5 mV and a sigma of 4.0 mV (-4.5 to +10.1 mV).
 
 ## Measurement
 

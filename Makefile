@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := ota cmfb comparator
 CONFIGS := ota cmfb comparator haadelta
 
-.PHONY: setup convert test pytest signoff bench layout mismatch crossings clean
+.PHONY: setup convert frame test pytest signoff bench layout mismatch crossings plots clean
 
 setup: $(VENV)/.done
 
@@ -28,6 +28,11 @@ convert: setup layout
 	signoff sim $(CONFIG) convert --corner $(CORNER) --at range=$(RANGE) --at vin=$(VIN) --out build/convert
 	cat build/convert/spec/convert/*/post.log
 
+# Convert one DC input over a whole 1024-clock frame, outside CI (about an hour): make frame VIN=0.65
+frame: setup layout
+	signoff sim $(CONFIG) frame --corner $(CORNER) --at range=$(RANGE) --at vin=$(VIN) --out build/frame
+	cat build/frame/spec/frame/*/post.log
+
 # Run one bench at one corner: make bench BENCH=ota_gain
 bench: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at range=$(RANGE)
@@ -37,7 +42,10 @@ layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/merged/%.spice)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1; \
+	test -s $@ || { tail -n 20 build/layout/$*.log; echo "$@ was not written"; exit 1; }
+	@echo "drew $@ (log in build/layout/$*.log)"
 
 build/merged/%.spice: build/layout/%.gds circuits/%.spice | setup
 	signoff extract signoff/$*.toml $* --to build/extracted
@@ -52,6 +60,13 @@ mismatch: setup layout
 crossings: setup layout
 	signoff sim benches/crossings.toml bias_check --schematic -j 2 --out build/crossings/bias
 	signoff sim benches/crossings.toml tgate_check clockgen_check comparator_check ota_gain --at range=0,1 -j 2 --out build/crossings/blocks
+
+# Draw the datasheet plots from a signoff run's folder: make plots RUN=build/signoff/haadelta
+RUN ?= build/signoff/haadelta
+plots: setup layout
+	$(PYTHON) -m pip install --quiet -r doc/plots/requirements.txt
+	$(PYTHON) doc/plots/datasheet.py $(RUN)
+	$${PYTHON_EXE:-python3} doc/plots/layouts.py
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -74,7 +74,8 @@ show is listed here with its fix and with the test or run that covers it now.
      - The decimator's power comes from the flow's power report and stands
        beside the modulator's in the datasheet; its accumulator clock is
        gated.
-     - not yet: the decimator and its flow script
+     - flow bench, power_uw from the flow's power report; not yet: the
+       datasheet
    * - 9
      - The 78 dB stretch is out of reach on the plan's own numbers.
      - minor
@@ -85,7 +86,7 @@ show is listed here with its fix and with the test or run that covers it now.
      - minor
      - Reset is the first clock of each frame, tap 0, of weight 0.
      - density and offset benches count N clocks after one reset clock;
-       not yet: the decimator bench at frame boundaries
+       decimator testbench, which reads every frame out in the next tap 0
    * - 11
      - Gate tunnelling of the input devices integrates on the floating
        summing nodes in the slow range.
@@ -116,4 +117,57 @@ show is listed here with its fix and with the test or run that covers it now.
      - serious
      - A tap-0 signal from the coefficient generator enables the
        accumulator clock whatever the bit, and shifts in zeros.
-     - not yet: the decimator and its bench at frame boundaries
+     - decimator testbench, five of whose eight frames end on a 0 bit;
+       planted fault readout_gate_enable, caught by logic_bench
+   * - R3.1
+     - Long transients stopped with "timestep too small" at clock edges, at
+       high-impedance nodes that the edges kick through gate overlap (the
+       node between the series PMOS devices of a NOR gate, a long delay
+       inverter's output kicked above the supply): 15 of 50 density
+       conversions gave no figure.
+     - serious
+     - 2 fF from every node to ground in the configuration, a clock
+       generator of fast static stages, drivers and line loads on every
+       bench-driven net, and a charge tolerance below the charge of a logic
+       node.
+     - density matrix of 50 conversions, its stops counted in the design
+       notes; density, function_typical and function_corners rows
+   * - R3.2
+     - The clock generator was 64 of the 195 MOS devices, its L = 4 um
+       stages into MOS-gate loads gave 11.8 ns gaps and slow edges, and it
+       cost a third of the CPU of a conversion.
+     - minor
+     - Two NOR gates with four short delay inverters each and a chain of
+       phase drivers: 44 devices, a 0.82 ns gap at tt and 0.55 ns at
+       ff_1p32V_m40C.
+     - clockgen_check, gaps at every corner with 0.5 ns and 5 ns input
+       edges; clock_edges bench for the conversion at both edge rates
+   * - R3.3
+     - The bench drove range, reset and clk through resistors into a few
+       small gates, and the references with no line capacitance, so the
+       benches saw nodes of a few picoseconds that the array does not have.
+     - minor
+     - Logic buffers with 40 fF of line for range, reset and clk, 20 fF on
+       vin behind the source follower's 100 kOhm, and 500 fF of row line on
+       the references and vcm.
+     - every modulator bench (benches/sources.spice, benches/clock.spice)
+   * - R3.4
+     - ota_gain was met by 0.9 dB at ss_1p08V_85C in the fast range and
+       noise by 1.4 uV at ff_1p08V_85C in the slow range, before extraction
+       adds wiring.
+     - minor
+     - Input devices at twice the output-branch current (900 nA folding
+       sources), six tail fingers, longer DDA triode links and 150 fF output
+       loads.
+     - ota_gain and noise rows at every corner with the OTA, DDA and
+       comparator extracted; ota configuration's own gain row
+   * - R3.5
+     - In the fast range at ff_1p08V_85C the OTA output common mode was
+       still 21.9 mV off after 32 clocks of a supply ramp, from either rail.
+       The folding-source and cascode biases (3 pF and 2 pF of gates) were
+       each charged by one 100 nA branch, and the DDA's integrator wound up
+       while the outputs sat at ground.
+     - serious
+     - Three bias units feed vbp and two feed vbcn, at the same current
+       density.
+     - startup row at every corner in both ranges

@@ -6,6 +6,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from .bitstream import MeasureError, load, worst_error
+from .decimation import TAPS, decimate
 from .noise import NoiseError, report
 from .raw import RawFileError
 
@@ -56,6 +57,18 @@ def convert(directory, clocks, gain):
     print(f"estimate_error_pct = {100 * (conversion.estimate(gain) - conversion.ideal):.4f}")
 
 
+def frame(directory, gain):
+    path = directory / "frame.raw"
+    print(f"reading {path}", flush=True)
+    conversion = load(path, TAPS - 1)
+    word = int(decimate([0] + list(conversion.bits))[0])
+    print(f"input {1000 * conversion.vin:.2f} mV, {100 * conversion.ideal:.3f}% of span: {conversion.ones} ones "
+          f"of {TAPS - 1}, final integrator voltage {1000 * conversion.final:+.3f} mV", flush=True)
+    print(f"density_pct = {100 * conversion.density:.4f}")
+    print(f"estimate_pct = {100 * conversion.estimate(gain):.4f}")
+    print(f"decimated_pct = {100 * word / 2**18:.4f}")
+
+
 def offset(directory, clocks, gain):
     path = directory / "offset.raw"
     print(f"reading {path}", flush=True)
@@ -83,7 +96,7 @@ def noise(directory, rate):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m haadelta",
                                      description="Measure the modulator bitstream in ngspice raw files.")
-    parser.add_argument("bench", choices=("density", "convert", "offset", "noise"))
+    parser.add_argument("bench", choices=("density", "convert", "frame", "offset", "noise"))
     parser.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="folder of the raw files (default $SIGNOFF_DIR)")
     parser.add_argument("--clocks", type=positive_integer, default=128, help="clocks after reset (default 128)")
@@ -99,6 +112,8 @@ def main(arguments=None):
             density(directory, options.clocks)
         elif options.bench == "convert":
             convert(directory, options.clocks, options.gain)
+        elif options.bench == "frame":
+            frame(directory, options.gain)
         elif options.bench == "offset":
             offset(directory, options.clocks, options.gain)
         else:

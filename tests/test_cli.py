@@ -45,6 +45,7 @@ def test_offset_from_signoff_dir(gain, offset):
     ("density", None, "no input_\\*.raw files"),
     ("density", "truncate", "truncated"),
     ("offset", "default clocks", "129 are needed"),
+    ("frame", "short frame", "1024 are needed"),
 ])
 def test_failure_exits_non_zero(tmp_path, bench, setup, message):
     source = CASES / "offset/offset.raw"
@@ -52,6 +53,8 @@ def test_failure_exits_non_zero(tmp_path, bench, setup, message):
         (tmp_path / "input_50.raw").write_bytes(source.read_bytes()[:-100])
     if setup == "default clocks":
         (tmp_path / "offset.raw").write_bytes(source.read_bytes())
+    if setup == "short frame":
+        (tmp_path / "frame.raw").write_bytes(source.read_bytes())
     result = run(bench, str(tmp_path))
     assert result.returncode != 0
     assert re.search(message, result.stderr)

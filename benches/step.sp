@@ -1,0 +1,18 @@
+* step: twelve clocks at 30% of span, for the charge step of one clock
+
+.include $ROOT/benches/sources.spice
+.include $ROOT/benches/clock.spice
+
+.include $ROOT/benches/dut.spice
+.csparam tstop = {14.2*tclk}
+
+.control
+set num_threads=1
+save clk reset bit xmod.outp xmod.outn vin_src vrefp_src vrefn_src
+alter vin dc = 0.52
+tran 1n $&tstop 0 $&tmax
+let outp = v(xmod.outp)
+let outn = v(xmod.outn)
+write step.raw v(clk) v(reset) v(bit) outp outn v(vin_src) v(vrefp_src) v(vrefn_src)
+.endc
+.end

@@ -1,0 +1,219 @@
+"""Fitted model benches"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .bitstream import MeasureError, crossings, load, read_conversion, signal
+from .noise import NoiseError, device_spectra, instance, integrate, sampled_ktc
+from .raw import RawFileError, read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("bias", "ota", "cmfb", "comparator", "clockgen", "dacsel", "tgate", "inverter")
+RATES = {0: 64e3, 1: 1.024e6}
+SLOW_PERIOD = 1 / 64e3
+VREFP, VREFN = 0.8, 0.4
+CS, CI, CP = 200e-15, 600e-15, 80e-15
+INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+OTA_BLOCKS = ("xota", "xcmfb", "xbias")
+
+
+class BenchError(RuntimeError):
+    """A block bench that did not run or gave no figure."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set; run this bench through signoff")
+    return value
+
+
+def inline(path, seen=()):
+    """Return the deck text of path with its $ROOT includes inlined and the listed cells' files left out."""
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        target = ROOT / match.group(1)
+        if target.parent.name == "circuits" and target.stem in CELLS:
+            continue
+        lines.append(inline(target, seen + (path,)))
+    return "\n".join(lines)
+
+
+def simulate(name, deck, directory):
+    """Run one bench deck with the corner's header and netlist in its own folder, and return its log."""
+    folder = directory / name
+    folder.mkdir(parents=True, exist_ok=True)
+    body = inline(ROOT / deck).split("\n", 1)
+    text = "\n".join([body[0], f".include {environment('SIGNOFF_HEADER')}",
+                      f".include {environment('SIGNOFF_NETLIST')}", body[1] if len(body) > 1 else ""])
+    (folder / "run.sp").write_text(text)
+    print(f"running {deck} in {folder}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    failed = [line for line in log.splitlines() if re.search(r"\berror\b|timestep too small", line, re.IGNORECASE)]
+    if result.returncode or failed:
+        raise BenchError(f"{deck} failed (exit {result.returncode}): {failed[0] if failed else 'see run.log'}")
+    return folder, log
+
+
+def printed(log, pattern, deck):
+    match = re.search(pattern, log)
+    if not match:
+        raise BenchError(f"{deck} printed no line matching {pattern!r}")
+    return float(match.group(1))
+
+
+def netlists():
+    """Return which cells the corner's netlist holds extracted and which as schematics."""
+    text = Path(environment("SIGNOFF_NETLIST")).read_text()
+    extracted = sorted(set(re.findall(r"^\* (\w+), extracted", text, re.MULTILINE)))
+    schematic = [cell for cell in CELLS if cell not in extracted]
+    return extracted, schematic
+
+
+# Block benches
+
+def gain_leak(directory):
+    _, log = simulate("ota_gain", "benches/ota_gain.sp", directory)
+    gain_db = printed(log, r"gain at zero output\s+([-+0-9.eE]+) dB", "ota_gain")
+    return gain_db, model.leak_from_gain(gain_db, CS, CI, CP)
+
+
+def charge_step(directory, leak):
+    folder, _ = simulate("step", "benches/step.sp", directory)
+    vectors = read_raw(folder / "step.raw")
+    clocks = 12
+    conversion = read_conversion(vectors, clocks)
+    time, clk, reset, outp, outn = (signal(vectors, name) for name in ("time", "clk", "reset", "outp", "outn"))
+
+    # read V at the foot of each rising edge, as the measurement reads V_N
+    rising = crossings(time, clk, conversion.supply / 2, +1)
+    feet = crossings(time, clk, 0.1 * conversion.supply, +1)
+    fall = crossings(time, reset, conversion.supply / 2, -1)[0]
+    start = int(np.argmin(np.abs(rising - fall)))
+    edges = rising[start:start + clocks + 1]
+    marks = [feet[feet <= edge][-1] for edge in edges]
+    voltages = np.interp(marks, time, outn) - np.interp(marks, time, outp)
+    return model.step_fit(voltages, conversion.bits, conversion.vin, conversion.vrefp, conversion.vrefn, leak)
+
+
+def droop(directory, period):
+    folder, _ = simulate("droop", "benches/droop.sp", directory)
+    vectors = read_raw(folder / "droop.raw")
+    time, held = signal(vectors, "time"), signal(vectors, "held")
+    tclk = 1 / RATES[rate_range()]
+    inside = time >= 1.5 * tclk + 1e-6
+    return model.droop_fit(time[inside], held[inside], period)
+
+
+def threshold(directory):
+    _, log = simulate("comparator", "benches/comparator_offset.sp", directory)
+    return printed(log, r"trip_mv\s*=\s*([-+0-9.eE]+)", "comparator_offset") / 1000
+
+
+def noise(directory, rate):
+    """Return the white noise per clock and the flicker coefficient, both input-referred."""
+    folder, _ = simulate("noise", "benches/noise.sp", directory)
+    sampling = read_raw(folder / "noise_sampling.raw")
+    ota = read_raw(folder / "noise_ota.raw")
+    frequency = np.asarray(ota["frequency"]).real
+    transfer = (np.asarray(ota["onoise_spectrum"]) / np.asarray(ota["inoise_spectrum"])) ** 2
+
+    # sum the OTA devices: white above half the rate is sampled each clock, baseband is referred to the input
+    sampled = 0.0
+    baseband = np.zeros_like(frequency)
+    for name, density in device_spectra(ota).items():
+        if any(part in OTA_BLOCKS for part in instance(name).split(".")):
+            sampled += integrate(frequency, density**2, low=rate / 2)
+            baseband += density**2 / transfer
+    band = (frequency >= rate / 1024 / 100) & (frequency <= rate / 2)
+    white_density, flicker = model.noise_fit(frequency[band], np.sqrt(baseband[band]))
+
+    # kT/C of both halves in both phases
+    variance = 4 * sampled_ktc(sampling) + sampled + white_density * rate / 2
+    return float(np.sqrt(variance)), flicker
+
+
+def rate_range():
+    return round(float(environment("SIGNOFF_RANGE")))
+
+
+def fit(directory, with_noise):
+    """Simulate the block benches at this corner and return the model's parameters."""
+    rate = RATES[rate_range()]
+    period = 1 / rate
+    gain_db, leak = gain_leak(directory)
+    gain, offset = charge_step(directory, leak)
+    step_droop = droop(directory, period)
+    parameters = dict(gain=gain, leak=leak, offset=offset - step_droop / gain, droop=step_droop,
+                      threshold=threshold(directory), period=period)
+    if with_noise:
+        parameters["white"], parameters["flicker"] = noise(directory, rate)
+    extracted, schematic = netlists()
+    print(f"model fitted at {environment('SIGNOFF_CORNER')} in range {rate_range()} on the extracted "
+          f"{', '.join(extracted) or 'none'} and the schematic {', '.join(schematic)}")
+    print(f"OTA gain at zero output {gain_db:.2f} dB")
+    for name, value in parameters.items():
+        print(f"  {name:10s} {value:.6g}")
+    return model.Parameters(**parameters)
+
+
+# Commands
+
+def agreement(directory):
+    parameters = fit(directory, with_noise=False)
+    folder, _ = simulate("conversions", "benches/agreement.sp", directory)
+    worst = []
+    for path in sorted(folder.glob("input_*.raw")):
+        conversion = load(path, 128)
+        result = model.convert(conversion.vin, conversion.vrefp, conversion.vrefn, parameters, clocks=128)
+        difference = 100 * (result.estimate() - conversion.estimate())
+        worst.append(abs(difference))
+        print(f"input {100 * conversion.ideal:.1f}%: transistors {conversion.ones} ones, estimate "
+              f"{100 * conversion.estimate():.4f}%; model {int(np.sum(result.bits))} ones, estimate "
+              f"{100 * result.estimate():.4f}%; difference {difference:+.4f}% of span", flush=True)
+    if len(worst) != 3:
+        raise BenchError(f"{folder}: {len(worst)} conversions, not 3")
+    print("agreement from the model against the transistors")
+    print(f"error_pct = {max(worst):.4f}")
+
+
+def snr(directory):
+    parameters = fit(directory, with_noise=True)
+    value = model.snr_db(parameters, VREFP, VREFN)
+    print("snr from the model, 100 inputs of one 1024-clock frame")
+    print(f"snr_db = {value:.3f}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m haadelta.fitted",
+                                     description="Fit the model from block benches at one corner and judge it.")
+    parser.add_argument("bench", choices=("agreement", "snr"))
+    options = parser.parse_args(arguments)
+    try:
+        directory = Path(environment("SIGNOFF_DIR"))
+        if options.bench == "agreement":
+            agreement(directory)
+        else:
+            snr(directory)
+    except (BenchError, MeasureError, RawFileError, NoiseError, ValueError, OSError) as error:
+        print(f"haadelta.fitted: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,290 @@
+"""Behavioural modulator model"""
+from dataclasses import dataclass, fields
+from typing import NamedTuple
+
+import numpy as np
+from scipy.optimize import nnls
+
+from .bitstream import Conversion
+from .decimation import TAPS, decimate
+
+NOMINAL_GAIN = 1 / 3
+
+# clock rates of range 0 and range 1
+RATES = (64e3, 1.024e6)
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Impairments of the modulator in SI units; the defaults give the ideal loop in the fast range."""
+
+    gain: float = NOMINAL_GAIN
+    leak: float = 0.0
+    offset: float = 0.0
+    droop: float = 0.0
+    threshold: float = 0.0
+    white: float = 0.0
+    flicker: float = 0.0
+    period: float = 1 / RATES[1]
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if not isinstance(value, (int, float, np.integer, np.floating)) or not np.isfinite(value):
+                raise ValueError(f"parameter {field.name} is {value!r}, not a finite number")
+        if self.gain <= 0:
+            raise ValueError(f"gain {self.gain} is not positive")
+        if not 0 <= self.leak < 1:
+            raise ValueError(f"leak {self.leak} is not a fraction in [0, 1)")
+        if self.white < 0 or self.flicker < 0:
+            raise ValueError("white and flicker noise must not be negative")
+        if self.period <= 0:
+            raise ValueError(f"period {self.period} is not positive")
+
+    def impairments(self):
+        """Return the names of the parameters that differ from the ideal loop (the period is no impairment)."""
+        ideal = Parameters(period=self.period)
+        return tuple(field.name for field in fields(self) if getattr(self, field.name) != getattr(ideal, field.name))
+
+    @property
+    def noisy(self):
+        return self.white > 0 or self.flicker > 0
+
+
+class Step(NamedTuple):
+    gain: float
+    offset: float
+
+
+class Noise(NamedTuple):
+    white: float
+    flicker: float
+
+
+def decide(voltage, threshold=0.0):
+    """Return the comparator's bit for each integrator voltage: 1 when it is above threshold."""
+    return (np.asarray(voltage) > threshold).astype(np.int64)
+
+
+def flicker_noise(coefficient, clocks, period, rng):
+    """Return clocks samples of noise whose one-sided density is coefficient / f.
+
+    The density runs from the frame rate 1 / (clocks * period) up to half the clock rate and is zero at DC.
+    Flicker below the frame rate, which the noise budget counts down to a hundredth of it, is left out: within
+    one frame it is an offset.
+    """
+    # shape white noise in the frequency domain
+    spectrum = np.fft.rfft(rng.standard_normal(clocks))
+    frequency = np.fft.rfftfreq(clocks, period)
+    shape = np.zeros_like(frequency)
+    shape[1:] = np.sqrt(coefficient / frequency[1:] / (2 * period))
+    return np.fft.irfft(spectrum * shape, clocks)
+
+
+def noise_sequence(parameters, clocks, rng):
+    """Return the input-referred noise of clocks 1..clocks, or zeros for a noiseless model."""
+    if not parameters.noisy:
+        return np.zeros(clocks)
+    if not isinstance(rng, np.random.Generator):
+        raise ValueError("a noisy model needs rng, a numpy Generator")
+    noise = parameters.white * rng.standard_normal(clocks)
+    if parameters.flicker:
+        noise += flicker_noise(parameters.flicker, clocks, parameters.period, rng)
+    return noise
+
+
+def simulate(vin, vrefp, vrefn, parameters, clocks=128, rng=None):
+    """Return the bits b_1..b_N and the integrator voltages V_0..V_N of one conversion after reset."""
+    vin, vrefp, vrefn = (number(name, value) for name, value in (("vin", vin), ("vrefp", vrefp), ("vrefn", vrefn)))
+    if vrefp <= vrefn:
+        raise ValueError(f"vrefp {vrefp} V is not above vrefn {vrefn} V")
+    if int(clocks) != clocks or clocks < 1:
+        raise ValueError(f"clocks is {clocks}, not a positive whole number")
+    clocks = int(clocks)
+    noise = noise_sequence(parameters, clocks, rng)
+
+    # decide on V_{k-1}, then integrate
+    bits = np.zeros(clocks, dtype=np.int64)
+    voltages = np.zeros(clocks + 1)
+    for k in range(1, clocks + 1):
+        bits[k - 1] = decide(voltages[k - 1], parameters.threshold)
+        reference = vrefp if bits[k - 1] else vrefn
+        charge = parameters.gain * (vin + parameters.offset + noise[k - 1] - reference)
+        voltages[k] = (1 - parameters.leak) * voltages[k - 1] + charge + parameters.droop
+    return bits, voltages
+
+
+def convert(vin, vrefp, vrefn, parameters, clocks=128, rng=None):
+    """Return one conversion as the measurement gives it; its estimate() uses the nominal gain 1/3."""
+    bits, voltages = simulate(vin, vrefp, vrefn, parameters, clocks, rng)
+    return Conversion(bits, float(voltages[-1]), float(vin), float(vrefp), float(vrefn), period=parameters.period)
+
+
+def frame(vin, vrefp, vrefn, parameters, rng=None, taps=TAPS):
+    """Return the decimated word of one frame: clock 0 resets with bit 0, clocks 1..taps-1 convert."""
+    bits, _ = simulate(vin, vrefp, vrefn, parameters, taps - 1, rng)
+    return int(decimate(np.concatenate(([0], bits)), taps)[0])
+
+
+def snr_db(parameters, vrefp=0.8, vrefn=0.4, inputs=100, seed=1):
+    """Return the SNR of the decimated output in dB, for a signal that is a uniform input over the span.
+
+    Each of inputs DC levels from 5% to 95% of span converts in one frame with its own generator from seed.
+    The error is the rms residual of a straight-line fit of the words against the inputs, in input volts.
+    The grid holds exact fractions such as 3/4 of span, at which the noiseless integrator lands on the
+    threshold every few clocks and rounding settles each tie the same way. Any noise, even 1 nV, settles
+    the ties at random and moves such an input by up to about 150 uV, so the noiseless score flatters the loop.
+    """
+    span = vrefp - vrefn
+    levels = vrefn + span * np.linspace(0.05, 0.95, inputs)
+    generators = [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(inputs)]
+    words = np.array([frame(level, vrefp, vrefn, parameters, rng) for level, rng in zip(levels, generators)])
+
+    # fit a line and refer its residual to the input
+    slope, intercept = np.polyfit(levels, words, 1)
+    error = (words - (slope * levels + intercept)) / slope
+    return float(20 * np.log10((span / np.sqrt(12)) / np.sqrt(np.mean(error**2))))
+
+
+def array(name, values, length=None):
+    """Return values as a one-dimensional float array, or raise ValueError that names what is wrong."""
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        result = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} holds values that are not numbers") from None
+    if result.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, not of shape {result.shape}")
+    if result.size == 0:
+        raise ValueError(f"{name} is empty")
+    bad = np.flatnonzero(~np.isfinite(result))
+    if len(bad):
+        raise ValueError(f"{name} holds {result[bad[0]]} at index {bad[0]}")
+    if length is not None and result.size != length:
+        raise ValueError(f"{name} has {result.size} values where {length} are needed")
+    return result
+
+
+def number(name, value):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        result = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is {value!r}, not a number") from None
+    if not np.isfinite(result):
+        raise ValueError(f"{name} is {result}, not a finite number")
+    return result
+
+
+def bit_array(name, values, length=None):
+    result = array(name, values, length)
+    wrong = np.flatnonzero((result != 0) & (result != 1))
+    if len(wrong):
+        raise ValueError(f"{name} holds {result[wrong[0]]} at index {wrong[0]}, not a bit")
+    return result.astype(np.int64)
+
+
+def leak_from_gain(gain_db, cs=200e-15, ci=600e-15, cp=80e-15):
+    """Return the fraction of V that the integrator loses each clock through the OTA's finite DC gain.
+
+    leak = (ci + cs + cp) / (ci * A) with A = 10**(gain_db / 20).
+    """
+    gain_db = number("gain_db", gain_db)
+    cs, ci, cp = (number(name, value) for name, value in (("cs", cs), ("ci", ci), ("cp", cp)))
+    if cs <= 0 or ci <= 0 or cp < 0:
+        raise ValueError(f"capacitances cs {cs}, ci {ci} and cp {cp} must be positive (cp may be zero)")
+    leak = (ci + cs + cp) / (ci * 10 ** (gain_db / 20))
+    if leak >= 1:
+        raise ValueError(f"an OTA gain of {gain_db} dB gives a leak of {leak:.3g}, too low to integrate")
+    return leak
+
+
+def step_fit(voltages, bits, vin, vrefp, vrefn, leak=0.0):
+    """Return the charge-step gain and the input-referred offset of a run of K clocks.
+
+    voltages holds V_0..V_K and bits holds b_1..b_K. The offset takes in droop and charge injection.
+    """
+    bits = bit_array("bits", bits)
+    voltages = array("voltages", voltages, len(bits) + 1)
+    vin, vrefp, vrefn, leak = (number(name, value) for name, value in
+                               (("vin", vin), ("vrefp", vrefp), ("vrefn", vrefn), ("leak", leak)))
+    if vrefp <= vrefn:
+        raise ValueError(f"vrefp {vrefp} V is not above vrefn {vrefn} V")
+    if not 0 <= leak < 1:
+        raise ValueError(f"leak {leak} is not a fraction in [0, 1)")
+    if np.all(bits == bits[0]):
+        raise ValueError(f"all {len(bits)} bits are {bits[0]}: both references must be seen to separate "
+                         "gain from offset")
+
+    # fit each step against the charge it takes in
+    step = voltages[1:] - (1 - leak) * voltages[:-1]
+    charge = vin - np.where(bits == 1, vrefp, vrefn)
+    (gain, constant), *_ = np.linalg.lstsq(np.column_stack((charge, np.ones_like(charge))), step, rcond=None)
+    if gain <= 0:
+        raise ValueError(f"the steps give a gain of {gain:.3g}, not a positive one")
+    return Step(float(gain), float(constant / gain))
+
+
+def droop_fit(time, voltage, period):
+    """Return the change of the held integrator voltage in one clock of period."""
+    time = array("time", time)
+    voltage = array("voltage", voltage, len(time))
+    period = number("period", period)
+    if period <= 0:
+        raise ValueError(f"period {period} is not positive")
+    if len(time) < 3:
+        raise ValueError(f"time has {len(time)} points, at least 3 are needed")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"time does not increase at index {np.flatnonzero(np.diff(time) <= 0)[0] + 1}")
+    slope, _ = np.polyfit(time, voltage, 1)
+    return float(slope * period)
+
+
+def threshold_fit(inputs, bits):
+    """Return the comparator's trip point from a monotonic sweep of its differential input.
+
+    The trip point is halfway between the last input that gives 0 and the first that gives 1, so it is
+    good to half a sweep step.
+    """
+    inputs = array("inputs", inputs)
+    bits = bit_array("bits", bits, len(inputs))
+    if len(inputs) < 2:
+        raise ValueError("inputs must hold at least 2 points")
+    steps = np.diff(inputs)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError("inputs is not a strictly monotonic sweep")
+
+    # put the sweep in rising order
+    order = np.argsort(inputs)
+    inputs, bits = inputs[order], bits[order]
+    changes = np.flatnonzero(np.diff(bits))
+    if len(changes) == 0:
+        raise ValueError(f"bits do not change: all are {bits[0]}")
+    if len(changes) > 1:
+        raise ValueError(f"bits change {len(changes)} times, not once")
+    if bits[0] == 1:
+        raise ValueError("bits fall from 1 to 0 as the input rises: is the input sign swapped?")
+    return float((inputs[changes[0]] + inputs[changes[0] + 1]) / 2)
+
+
+def noise_fit(frequency, density):
+    """Return the white density W (V^2/Hz) and the flicker coefficient K (V^2) of density = sqrt(W + K/f).
+
+    density is an input-referred one-sided density in V/rtHz.
+    """
+    frequency = array("frequency", frequency)
+    density = array("density", density, len(frequency))
+    if np.any(frequency <= 0):
+        raise ValueError(f"frequency holds {frequency[frequency <= 0][0]}, not a positive frequency")
+    if np.any(density <= 0):
+        raise ValueError(f"density holds {density[density <= 0][0]}, not a positive density")
+    if len(np.unique(frequency)) < 2:
+        raise ValueError("frequency must hold at least 2 distinct points")
+
+    # Weigh each point by its own power so that the white floor counts as much as the flicker at low frequency.
+    power = density**2
+    design = np.column_stack((np.ones_like(frequency), 1 / frequency)) / power[:, None]
+    (white, flicker), _ = nnls(design, np.ones_like(power))
+    return Noise(float(white), float(flicker))

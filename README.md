@@ -38,9 +38,93 @@ In p1 (clk high) the positive sampling capacitor Cs holds vin against vcm, and t
 | bit | output | logic | modulator bit, valid while clk is low |
 | vdd, vss | supply | 1.08 to 1.32 V | one supply |
 
+## Using the modulator in your own deck
+
+Include circuits/*.spice (or the extracted netlists that `signoff extract` writes for the drawn blocks), instantiate `modulator` by its ports, and drive clk, reset and range from logic buffers. The kit's .spiceinit and `PDK=ihp-sg13g2` are needed outside signoff. Use the options of signoff/blocks.toml:
+
+    .option reltol=5e-4 chgtol=2e-15 method=gear noopiter cshunt=2e-15
+
+The operating point then converges at every corner in both ranges with no node sets. noopiter is needed at ss_1p08V_m40C, where the first direct Newton iteration fails. The set-reset latch that holds the bit has no preferred state, so give it one:
+
+    .ic v(bit)=0
+
+Without it the operating point may leave bit mid-rail (0.64 V at ff_1p32V_m40C), which the first p1 decision overwrites. chgtol must stay below the charge of a logic node: with the default, the bit latch flipped in single long time steps while a slow clock edge was the only thing moving. cshunt puts 2 fF on every node, about the least wiring and junction that a drawn node has, because high-impedance stack nodes kicked by clock edges and a comparator regenerating from a near-zero input stopped long transients.
+
+## Layout
+
+The OTA, the DDA and the comparator are drawn by Magic Tcl scripts in layout/ from the kit's device generators. `make layout` writes build/layout/*.gds, and every bench of signoff/haadelta.toml then simulates their C-only extraction. Each block has its own configuration of kind analog (signoff/ota.toml, cmfb.toml, comparator.toml) with zero DRC errors, an LVS match and one row on the block alone. The switches, capacitors, bias, clock generator and feedback select stay schematic with estimated wire loads.
+
+| Block | Area | Matching | Own row |
+|---|---|---|---|
+| ota | 3089 um2 | input pair ABBA over BAAB with dummies, folding sources and sinks interdigitated with dummies, cascode pairs side by side | ota_block.gain_db at least 66 dB |
+| cmfb | 2853 um2 | four DDA inputs in one common-centroid row, tail units on one centroid over two stacks, mirrored loads | cmfb_block.cm_error_mv at most 5 mV |
+| comparator | 209 um2 | cross-quad input pair with dummies, latch pairs side by side, mirror-symmetric routing | comparator_block.failures at +-1 mV, 0 |
+
+doc/plots/layout_*.png are made by doc/plots/layouts.py from the built GDS.
+
+## Decimator
+
+Each pixel has its own decimator, which weighs the 1024 bits of a frame with a triangular window and reads the sum out as a 19-bit word. The logic is bit-serial. A serial clock at 20 times the modulator clock (20.48 MHz in the fast range, 1.28 MHz in the slow range) divides each modulator clock into 20 slots, and one coefficient generator, shared by the array, derives the modulator's clock and reset from it and streams the coefficients to every pixel.
+
+The generator counts the taps of a frame, k = 0 to 1023, one a modulator clock. Tap 0 is the reset clock. In every clock it streams the weight min(k, 1024 - k) of the previous tap, least significant bit first, in slots 0 to 9, and zeros in slots 10 to 19. The pixel samples the modulator's bit at the end of slot 14, in the middle of p2, and holds it through the next modulator clock. When the held bit is 1, the pixel's full adder adds the coefficient to its accumulator in slots 0 to 18, one bit a slot, while the 19-bit word circulates least significant bit first. Slot 19 clears the carry and leaves the accumulator alone. When the held bit is 0, the accumulator's clock is gated off and the word is unchanged.
+
+During tap 0 the accumulator is clocked whatever the bit. It shifts the word out on value and zeros in, so every frame is read out and cleared, including one whose last bit is 0. Bit i of the word is on value during slot i of tap 0 (i = 0 to 18). You can read it on the falling edge of serial_clock in that slot.
+
+The word for a frame whose bits are b(0) to b(1023) is
+
+    value = sum of min(k, 1024 - k) b(k) over k = 0 to 1022
+
+The bit of tap 1023 is dropped, because it would be added in the next frame's tap 0, the readout. Its weight is 1, so a frame of all ones reads 2^18 - 1 = 262143. The reference model, haadelta/decimation.py, gives exactly these words.
+
+### Ports
+
+rtl/decimator.sv holds one generator and one pixel, the block that the flow builds and the testbenches simulate.
+
+| Signal | Direction | Width | Function |
+|---|---|---|---|
+| serial_clock | input | 1 | serial clock, 20 slots a modulator clock |
+| reset_n | input | 1 | asynchronous reset, active low, released synchronously with serial_clock |
+| modulator_bit | input | 1 | the modulator's bit |
+| clk | output | 1 | modulator clock, high in slots 0 to 9 |
+| reset | output | 1 | modulator reset, high through tap 0 |
+| value | output | 1 | the last frame's word during tap 0, bit i in slot i |
+
+The generator (rtl/coefficient_generator.sv) drives these nets to every pixel (rtl/decimator_pixel.sv). All of them, and clk and reset, come straight from registers clocked by serial_clock.
+
+| Signal | Direction at the pixel | Width | Function |
+|---|---|---|---|
+| coefficient | input | 1 | weight of the previous tap, bit i in slot i, 0 in slots 10 to 19 |
+| sample | input | 1 | high in slot 14 |
+| last_slot | input | 1 | high in slot 19 |
+| readout | input | 1 | high through tap 0, the same register as reset |
+
+### Timing
+
+| Slot | clk | Generator | Pixel |
+|---|---|---|---|
+| 0 | rises at the start | coefficient bit 0 | adds bit 0 when the held bit is 1, or in tap 0 shifts word bit 0 out |
+| 1 to 9 | high (p1) | coefficient bits 1 to 9 | adds, while the modulator decides its bit |
+| 10 to 13 | falls at the start of 10 (p2) | coefficient 0 | adds the carry into the upper bits |
+| 14 | low | sample high | samples the modulator's bit at the end of the slot |
+| 15 to 18 | low | coefficient 0 | adds, and the word has turned once at the end of slot 18 |
+| 19 | low | last_slot high, and the next tap and weight are loaded at the end | holds the word, clears the carry and takes the sampled bit as the held bit at the end |
+
+While reset_n is low, every register is cleared, clk and reset are high and the accumulators hold 0. The first modulator clock after reset_n rises is tap 0.
+
+The accumulator's clock passes through a latch-based gate (rtl/clock_gate.sv) whose enable is the held bit or readout, outside slot 19. The latch holds the enable while serial_clock is high, so the gated clock cannot glitch. In the flow the define SG13G2 replaces the latch with the kit's clock-gate cell, sg13g2_lgcp_1.
+
+### Verification
+
+    signoff sim signoff/haadelta.toml decimator
+    signoff sim signoff/haadelta.toml flow
+
+The first runs `python3 -m haadelta.logic`, which writes eight frames and the model's words to build/ (or the run's folder under signoff) and runs two Icarus benches on the RTL. tb/decimator_tb.sv drives the bits in p1 as the modulator does, reads every word, and counts a word as failed when it differs from the model, holds an unknown bit, or when clk or reset strayed from the table above during its frame. Its frames are random, all ones, all zeros, both alternating patterns, and an ideal modulator at 30% of span, and five of them end on a 0 bit. tb/decimator_reset_tb.sv starts from the unknown power-up state, asserts reset_n, and counts unknown values on the outputs and on the generator's nets at every serial clock through two frames, a second reset during an addition, and one more frame. The bench prints failures and unknown_outputs.
+
+The second runs flow/run.sh, which takes rtl/ through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, platform ihp-sg13g2) into build/flow. flow/config.mk times and repairs both Liberty corners, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), and flow/decimator.sdc sets the 20.48 MHz serial clock, a fifth of the period outside the block on every port, and 5% early and late derates. The script prints setup_slack_ns and hold_slack_ns (the worst of both corners, from the report that flow/corner_slack.tcl adds to the flow's final stage), route_violations (from the detailed router's report) and power_uw (the higher corner of the flow's power report, at 20.48 MHz with the flow's default switching activity). The flow takes about 3 minutes on two cores.
+
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) in the `signoff run` that `make test` started on 2026-12-20, over the five corners of the specification: tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C. The run took 70 minutes on 8 cores and ended SIGNOFF FAIL before the rows below were put on the pending list. With them listed, the same run should end SIGNOFF OPEN (not signed off); that verdict comes from reading how the pending list is applied, as no full run was made after the rows were listed.
+Every figure of the modulator rows below comes from the schematic netlists (no layout is drawn yet) in the `signoff run` that `make test` started on 2026-12-20, over the five corners of the specification: tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C. The run took 70 minutes on 8 cores and ended SIGNOFF FAIL before the rows below were put on the pending list. With them listed, the same run should end SIGNOFF OPEN (not signed off); that verdict comes from reading how the pending list is applied, as no full run was made after the rows were listed.
 
 | Row | Limit | Result | Worst figure and where | Status |
 |---|---|---|---|---|
@@ -60,24 +144,57 @@ Every figure below comes from the schematic netlists (no layout is drawn yet) in
 
 The complete conversions give exactly the ideal count (7, 13, 64, 115 and 121 ones of 128 at 5, 10, 50, 90 and 95% of span), so their error is the count quantization alone. A third of the long transients stop with ngspice's "timestep too small" at a clock edge, mostly at 85 C; the design notes describe what was tried. The planted fault (the range switch gated by range instead of its inverse) is caught by power_slow.
 
+## Model
+
+haadelta/model.py is a behavioural model of the incremental loop. Each clock k decides the bit on the held integrator voltage and then integrates one charge step:
+
+    b_k = [V_(k-1) > threshold]
+    V_k = (1 - leak) V_(k-1) + gain (vin + offset + noise_k - vref(b_k)) + droop
+
+noise_k holds the white noise of kT/C and the sampled OTA noise, from seeded numpy generators, and a seeded 1/f sequence for the OTA's flicker noise. The two command benches of signoff/haadelta.toml fit every parameter at the corner being judged, from block benches that they simulate themselves through the corner's netlists:
+
+| Parameter | Block bench | Fit |
+|---|---|---|
+| leak | benches/ota_gain.sp, the OTA with its integrator load | (Ci + Cs + Cp)/(Ci A) from the gain A at zero output |
+| gain, offset | benches/step.sp, twelve clocks of the modulator at 30% of span | least squares of V_k - (1 - leak) V_(k-1) on the reference taken |
+| droop | benches/droop.sp, the integrator held in p1 for one slow-range period | slope of the held voltage times the clock period |
+| threshold | benches/comparator_offset.sp, an input staircase into the comparator | trip point |
+| white, flicker | benches/noise.sp, .noise of the sampling network and of the OTA in p2 | kT/C of both halves in both phases plus the sampled OTA noise, and W + K/f fitted below half the clock rate |
+
+The agreement bench then runs the transistor modulator at 10, 50 and 90% of span over 128 clocks and prints the largest difference of the two corrected estimates. The snr bench converts 100 DC inputs from 5 to 95% of span over one 1024-clock frame each, decimates them with the logic's triangular filter, fits a straight line and prints the SNR against a uniform input over the span. Each run prints its fitted parameters and which blocks were extracted.
+
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, Python 3.11 and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, Magic, Netgen and KLayout, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending.
 
-Two commands set everything up on a fresh machine. The first converts five DC inputs at the typical corner in the fast range, and the second runs the tests:
+Two commands set everything up on a fresh machine. The first converts one DC input at the typical corner in the fast range and prints its bits, ones-density and corrected estimate (a few minutes), and the second runs the tests:
 
-    make convert
+    make convert VIN=0.6
     make test
 
-`make test` runs the measurement tests with pytest and then `signoff run signoff/haadelta.toml` over every bench at every corner. `make bench BENCH=ota_gain CORNER=ss_1p08V_m40C RANGE=0` runs one bench at one corner.
+`make test` runs the measurement tests with pytest, draws the layouts, and then runs `signoff run` on signoff/ota.toml, cmfb.toml, comparator.toml and haadelta.toml, every bench at every corner. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make bench BENCH=ota_gain CORNER=ss_1p08V_m40C RANGE=0` | one bench at one corner |
+| `make layout` | the three GDS files from layout/*.tcl |
+| `make crossings` | each block's shortest bench at the crossings (doc/crossings.md) |
+| `make frame VIN=0.6` | one 1024-clock frame on transistors, its density, estimate and decimated word (about an hour) |
+| `make plots RUN=build/signoff/haadelta` | the datasheet plots from a signoff run's folder, and the layout pictures |
+| `make mismatch` | the comparator's trip point and the DDA's common-mode error over 20 mismatch samples, printed and not judged |
+| `signoff sim signoff/haadelta.toml clock_edges --corner ff_1p08V_85C --at range=0 --at vin=0.5731 --at tedge=0.5e-9,5e-9` | one conversion with slow and fast edges on the clock pin |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file: bias, ota, cmfb, comparator, clockgen, dacsel, tgate, inverter and the top, modulator |
-| benches/ | ngspice decks, one for each figure, and the block benches |
-| haadelta/ | Python: raw-file reading, bitstream measurement, the noise estimate |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | pytest; tests/cases holds the inputs written here |
-| doc/ | design review table and design notes |
+| layout/ | Magic Tcl scripts of the OTA, the DDA and the comparator |
+| benches/ | ngspice decks, one for each figure, the block benches and the crossings configuration |
+| haadelta/ | Python: raw-file reading, bitstream measurement, the noise estimate, the behavioural model and its fitted benches, the decimator's reference model and the scripts of its benches |
+| rtl/ | SystemVerilog of the decimator: pixel, coefficient generator, clock gate and the block of one of each |
+| tb/ | Icarus testbenches of the decimator |
+| flow/ | the decimator's stock-flow configuration, constraints and script |
+| signoff/ | the locked limits, the configurations, the blocks and benches they share, and the pending list |
+| tests/ | pytest; tests/cases holds the inputs written here, tests/faults the planted faults |
+| doc/ | datasheet, design review table, design notes, crossings, plots and their scripts |

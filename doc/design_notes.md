@@ -34,7 +34,7 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 
 - The operating point failed with every node at NaN. The set-reset latch that holds the bit is symmetric, so the operating point had no way to choose a state. The benches start the bit at 0 (.ic v(bit)=0); without it the latch may settle mid-rail (0.64 V at ff_1p32V_m40C), which the first p1 decision overwrites.
 - At ss_1p08V_m40C, a deck with the clock generator and the feedback select alone, or the whole modulator without node sets, lost its operating point: the first direct Newton iteration of the sparse solver gave NaN on every node, gmin and source stepping then failed, and the transient operating point left the integrator outputs at 0.29 V. The off devices at -40 C leave nodes between two of them (the NOR stacks) with well under 1e-13 S. Skipping that first iteration (option noopiter, so gmin stepping starts at once) converges at every corner in both ranges with no node sets, and the configuration sets it; the KLU solver converged too but breaks .noise. The benches' node sets are gone.
-- Long transients stopped with "timestep too small" at clock edges: 15 of the 50 density conversions of the first netlists. The configuration now puts 1 fF from every node to ground (cshunt = 1e-15), the least wiring that any drawn node has, the clock generator has fast edges, and the bench-driven nets have their drivers and line loads (benches/sources.spice, benches/clock.spice). The density matrix on these schematics then stopped in 2 of 50 conversions, both on a rising clock edge while the comparator regenerated from a near-zero input: ss_1p08V_85C in the fast range at 50% of span (58.111 us, 6 ns after the edge) and ff_1p32V_m40C in the slow range at 5% of span (1.89844 ms). In both, the last accepted points show the latch outputs still near mid-rail (0.37 to 0.47 V on the falling side) while the first buffer inverter and the set-reset latch input switched. The ff_1p32V_m40C stop came at the same instant with the KLU solver and with second-order Gear, so it is not the solver's pivoting, and 2 fF from every node ran it through. Twenty-four comparators held at inputs from 1 mV down to 1 pV for 20 clocks did not stop at either corner, so a near-zero input alone does not cause it. With chgtol = 2e-15 and the OTA, DDA and comparator extracted one device a finger, the matrix ran all 50 conversions with no stop, each at the ideal count (run of 2026-12-21).
+- Long transients stopped with "timestep too small" at clock edges: 15 of the 50 density conversions of the first netlists. The configuration now puts 1 fF from every node to ground (cshunt = 1e-15), the least wiring that any drawn node has, the clock generator has fast edges, and the bench-driven nets have their drivers and line loads (benches/sources.spice, benches/clock.spice). The density matrix on these schematics then stopped in 2 of 50 conversions, both on a rising clock edge while the comparator regenerated from a near-zero input: ss_1p08V_85C in the fast range at 50% of span (58.111 us, 6 ns after the edge) and ff_1p32V_m40C in the slow range at 5% of span (1.89844 ms). In both, the last accepted points show the latch outputs still near mid-rail (0.37 to 0.47 V on the falling side) while the first buffer inverter and the set-reset latch input switched. The ff_1p32V_m40C stop came at the same instant with the KLU solver and with second-order Gear, so it is not the solver's pivoting, and 2 fF from every node ran it through. Twenty-four comparators held at inputs from 1 mV down to 1 pV for 20 clocks did not stop at either corner, so a near-zero input alone does not cause it. With chgtol = 2e-15 and the OTA, DDA and comparator extracted one device a finger, the matrix ran all 50 conversions with no stop, each at the ideal count (run of 2026-12-21). The model's step bench then stopped once, at ss_1p08V_m40C in the slow range with 0.52 V in, 6 ns after the clock edge inside the reset clock: the comparator was regenerating from a near-zero input (outa 0.544 V, outb 0.457 V) and both of its first buffer stages were at mid-rail. 2 fF from every node, reltol = 1e-4, chgtol = 1e-15, trtol = 1 or a maximum step of tclk/400 each ran that case through, and twenty inputs from 0.41 to 0.79 V over the first three clocks gave no stop with either 1 or 2 fF. As 0.1 fF had left 6 stops over the density matrix and 1 fF none, and 2 fF had also run the ff_1p32V_m40C stop above through, the configuration now puts 2 fF on every node, still no more than a drawn node carries; the model's snr bench then ran at all five corners in both ranges with no stop.
 - In a mismatch sample run with reltol = 1e-3, the held bit flipped when p1 fell. ngspice had stepped 0.4 ns across the whole p1 edge: its charge tolerance, chgtol, defaults to 10 fC, more than a logic node of a few fF holds, so the step control was blind on those nodes. On the present netlists reltol = 1e-3 (and 5e-4 with trtol = 20) again took one 0.65 ns step across the clock-edge cascade and showed the bit changing before the clock pin rose. reltol = 5e-4 gives the same 32 bits as 1e-4 and 2e-5 at 0.5731 V at tt in the fast range, with V_N of -20.003, -20.008 and -20.107 mV.
 - With 5 ns edges on the clock pin (the clock_edges bench, slow range, ff_1p08V_85C, 0.5731 V), the conversion read 46.9% of span against 43.3% with 0.5 ns edges. The set-reset latch that holds the bit flipped in single time steps of 0.6 ns while the slow clock ramp was the only thing moving, before p1 rose, and the feedback select then took the wrong reference at the end of p2d. The latch nodes hold 2 to 8 fC, below the default chgtol, so the step control did not watch them. Over 13 clocks, chgtol of 5e-15, 2e-15, 1e-15 and 1e-16 all gave the same bits and V_N within 0.5 mV, and the default did not. chgtol = 2e-15, just below the charge of a 2 fF logic node, is set once in the configuration with reltol = 5e-4. On a 32-clock fast-range conversion with the drawn blocks it costs 8% more CPU than the default and gives the same bits; chgtol = 1e-15 cost 75% more.
 - The measurement refused the 5 ns run even after that, because the bit changed while the clock pin was at 0.37 V, below half supply: the clock generator's input inverter switches there. The check now refuses a bit change only while clk is below a fifth of the supply, and a pytest case holds both sides of that level.
@@ -51,6 +51,11 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 ## Mismatch of the comparator and the DDA
 
 `make mismatch` printed these from 20 samples at tt_1p20V_27C on the extracted blocks (run of 2026-12-21), for the model to use; no row judges them. The comparator's trip point had a mean of 0.04 mV and a sigma of 3.28 mV (-5.3 to +6.5 mV). The DDA's common-mode error at zero differential output, in the fast range, had a mean of 1.5 mV and a sigma of 4.0 mV (-4.5 to +10.1 mV).
+
+## Model
+
+- The model's SNR hardly moves with finite gain. At tt in the fast range, with the other parameters as fitted there, a leak of 1e-3 a clock (63 dB) cost 0.4 dB and 3e-3 (54 dB) cost 2.6 dB, because the straight-line fit takes out the gain error and what is left is a bowed error of a few microvolts. Only a leak of 5e-3 (49 dB) took it below 72 dB (68.5 dB). Output-cascode bias slips in the bias block (the vbcn diode 3 um long, 1 um long or 4.2 um wide, the vbcp diode 2 um long) left 57 to 64 dB of gain, so none of them could be the planted model fault. The planted fault is the vbcp diode drawn 40 um wide: 50.2 dB at zero output at ss_1p08V_85C in the fast range, whose model SNR then falls from 79.2 to 71.5 dB.
+- The noiseless loop alone gives about 78 dB on the 100-input grid, not the 92 dB that the ideal model reads. Inputs at simple fractions of the span (3/4 of span is one) put the integrator exactly on the comparator threshold every few clocks, and floating-point rounding settles every tie the same way, so the ideal model hides a quantization error that any noise, even 1 nV a clock, exposes (-127 uV at 3/4 of span). The noise budget of 17.4 uV leaves this out. The pytest case that expected the noise-only closed form within 1.5 dB at 200 uV a clock misses by 6.2 dB and stays in as a listed miss.
 
 ## Measurement
 

@@ -74,13 +74,14 @@ show is listed here with its fix and with the test or run that covers it now.
      - The decimator's power comes from the flow's power report and stands
        beside the modulator's in the datasheet; its accumulator clock is
        gated.
-     - flow bench, power_uw from the flow's power report; not yet: the
-       datasheet
+     - flow bench, power_uw from the flow's power report, in the
+       datasheet beside the modulator's power
    * - 9
      - The 78 dB stretch is out of reach on the plan's own numbers.
      - minor
-     - Printed as unmet from the start.
-     - not yet: the model's snr bench
+     - Printed as a stretch row from the start.
+     - snr_stretch, printed by the model's snr bench in the slow range:
+       77.7 to 78.7 dB, missed at both ff corners
    * - 10
      - Reset did not fit the 1024-tap frame.
      - minor
@@ -93,8 +94,8 @@ show is listed here with its fix and with the test or run that covers it now.
      - minor
      - Input gate area near 20 um2; the differential part counts in the
        leakage budget.
-     - density bench at ff_1p08V_85C in the slow range; not yet: the
-       model's leakage fit
+     - density bench at ff_1p08V_85C in the slow range; the model's
+       droop fit (benches/droop.sp) at every corner
    * - R2.1
      - Dividing every current by 16 in the slow range takes the folding
        sources and sinks out of strong inversion; their gm/I rises and the
@@ -131,7 +132,8 @@ show is listed here with its fix and with the test or run that covers it now.
        bench-driven net, and a charge tolerance below the charge of a logic
        node.
      - density matrix of 50 conversions, its stops counted in the design
-       notes; density, function_typical and function_corners rows
+       notes; density, function_typical and function_corners rows; one
+       start-up case still stops (signoff/pending)
    * - R3.2
      - The clock generator was 64 of the 195 MOS devices, its L = 4 um
        stages into MOS-gate loads gave 11.8 ns gaps and slow edges, and it

@@ -311,7 +311,7 @@ def noise(folders, corners, rows, count=10, temperature=85):
 # Supply power
 
 def read_values(folders):
-    """Return the unique (row, where, value, unit) entries of every run folder's values.csv."""
+    """Return the unique (row, where, value, unit) entries of the power rows in every run folder's values.csv."""
     entries = {}
     read = []
     for folder in folders:
@@ -326,6 +326,10 @@ def read_values(folders):
         for line in table:
             if None in line.values():
                 raise InputError(f"{path}: line {table.line_num} has too few columns")
+
+            # skip the other rows, such as offset, which holds two values at one place
+            if line["row"] not in POWER_ROWS.values():
+                continue
             key = (line["row"], line["where"])
             value = number(line["value"], path)
             if key in entries and entries[key][0] != value:

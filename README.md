@@ -124,25 +124,27 @@ The second runs flow/run.sh, which takes rtl/ through the kit's stock OpenROAD f
 
 ## Results
 
-Every figure of the modulator rows below comes from the schematic netlists (no layout is drawn yet) in the `signoff run` that `make test` started on 2026-12-20, over the five corners of the specification: tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C. The run took 70 minutes on 8 cores and ended SIGNOFF FAIL before the rows below were put on the pending list. With them listed, the same run should end SIGNOFF OPEN (not signed off); that verdict comes from reading how the pending list is applied, as no full run was made after the rows were listed.
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row of the specification in the last `signoff run` of signoff/haadelta.toml that `.ci/run` made in a fresh clone on 2026-12-21, over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. That run took 74 minutes on 8 cores (.ci/run whole, 541 CPU minutes) and ended SIGNOFF OPEN.
 
-| Row | Limit | Result | Worst figure and where | Status |
-|---|---|---|---|---|
-| function_typical | at most 2% of span | fast range 0.47% (tt); slow range 5, 10 and 50% within 0.47%, the 90 and 95% conversions stopped | tt_1p20V_27C, both ranges | pending: ngspice stops |
-| function_corners | at most 2% of span | all 35 complete conversions of 50 within 0.47% | three of ten runs complete | pending: ngspice stops |
-| density | at most 2% of span | complete conversions at 10, 50 and 90% within 0.16% | three of ten runs complete | pending: ngspice stops |
-| ota_gain | at least 66 dB | 66.9 to 79.5 dB | 66.9 dB, ss_1p08V_85C fast | met |
-| offset | within +-20 mV at 3 sigma | 19 of 20 samples: -2.7 to 3.7 mV (mean 0.50 mV) | tt_1p20V_27C fast | pending: one sample stopped |
-| noise | at most 22 uV rms | 17.6 to 20.6 uV (estimate from .noise plus sampled kT/C) | 20.6 uV, ff_1p08V_85C slow, 85 C | met |
-| power_slow | at most 1.5 uW | 0.394 uW | tt_1p20V_27C | met |
-| power_fast | at most 10 uW | 4.15 uW | tt_1p20V_27C | met |
-| stability_dm | at least 60 deg | 68.2 to 74.0 deg | 68.2 deg, ff_1p32V_m40C fast | met |
-| stability_cm | at least 60 deg | 72.1 to 83.6 deg | 72.1 deg, ff_1p32V_m40C fast | met |
-| startup | at most 10 mV | 8 of 10 runs: 0.52 to 5.3 mV | 5.3 mV, ff_1p08V_85C slow | pending: two runs stopped |
-| agreement, snr, snr_stretch | model rows | no model yet | | pending: not built |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | decimator rows | no decimator yet | | pending: not built |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typical, function_corners | at most 2% of span | 0.469% | every corner, the count quantization | extracted core | met |
+| density | at most 2% of span | 0.156% | every corner | extracted core | met |
+| ota_gain | at least 66 dB | 71.6 dB | ss_1p08V_85C fast | extracted OTA and DDA | met |
+| offset | within +-20 mV at 3 sigma | -4.92 to 5.05 mV | tt_1p20V_27C fast, 20 samples | extracted core | met |
+| noise | at most 22 uV rms | 18.1 uV | ff_1p08V_85C slow, 85 C | .noise plus sampled kT/C, an estimate | met |
+| snr | at least 72 dB | 77.7 dB | ff_1p32V_m40C slow | model | met |
+| snr_stretch | at least 78 dB | 77.7 dB | ff_1p32V_m40C slow | model | missed (stretch) |
+| agreement | at most 0.5% of span | 0.036% | ff_1p32V_m40C slow | model and extracted core | met |
+| power_slow | at most 1.5 uW | 0.441 uW | tt_1p20V_27C | extracted core | met |
+| power_fast | at most 10 uW | 4.83 uW | tt_1p20V_27C | extracted core | met |
+| stability_dm | at least 60 deg | 63.2 deg | ff_1p32V_m40C fast | extracted core | met |
+| stability_cm | at least 60 deg | 64.3 deg | tt_1p20V_27C slow | extracted core | met |
+| startup | at most 10 mV | 4.80 mV in nine cases | ff_1p08V_85C slow | extracted core | pending: the tenth case, ff_1p32V_m40C fast, stopped |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | met |
+| logic_setup, logic_hold, logic_route | at least 0 ns, 0 | 37.8 ns, 0.118 ns, 0 violations | | stock flow | met |
 
-The complete conversions give exactly the ideal count (7, 13, 64, 115 and 121 ones of 128 at 5, 10, 50, 90 and 95% of span), so their error is the count quantization alone. A third of the long transients stop with ngspice's "timestep too small" at a clock edge, mostly at 85 C; the design notes describe what was tried. The planted fault (the range switch gated by range instead of its inverse) is caught by power_slow.
+The verdict is SIGNOFF OPEN, which is not a sign-off: the start-up case at ff_1p32V_m40C in the fast range stopped with "timestep too small" and is on the pending list. The run before it, on the same netlists without that pending row, gave the same figures and ended SIGNOFF FAIL. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow), the pixel's readout gate left out of the clock enable (logic_bench), and the vbcp diode drawn 40 um wide in place of 0.4 um (snr, 69.1 dB at ss_1p08V_m40C in the fast range, three of ten cases below 72 dB). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS.
 
 ## Model
 
@@ -180,7 +182,7 @@ Two commands set everything up on a fresh machine. The first converts one DC inp
 | `make layout` | the three GDS files from layout/*.tcl |
 | `make crossings` | each block's shortest bench at the crossings (doc/crossings.md) |
 | `make frame VIN=0.6` | one 1024-clock frame on transistors, its density, estimate and decimated word (about an hour) |
-| `make plots RUN=build/signoff/haadelta` | the datasheet plots from a signoff run's folder, and the layout pictures |
+| `make plots RUN=build/signoff/haadelta` | the datasheet plots from a signoff run's folder and the layout pictures; it installs matplotlib into the venv first |
 | `make mismatch` | the comparator's trip point and the DDA's common-mode error over 20 mismatch samples, printed and not judged |
 | `signoff sim signoff/haadelta.toml clock_edges --corner ff_1p08V_85C --at range=0 --at vin=0.5731 --at tedge=0.5e-9,5e-9` | one conversion with slow and fast edges on the clock pin |
 

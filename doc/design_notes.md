@@ -40,7 +40,10 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 - The measurement refused the 5 ns run even after that, because the bit changed while the clock pin was at 0.37 V, below half supply: the clock generator's input inverter switches there. The check now refuses a bit change only while clk is below a fifth of the supply, and a pytest case holds both sides of that level.
 - Starting from zero with a supply ramp takes about 15 us in the fast range before the integrator works: 100 nA charges the gate capacitance of the long mirror devices on vbn (about 4 pF), and the cascode and common-mode biases follow. The conversion benches therefore start from the operating point; the startup bench covers the ramp.
 - The startup bench missed its row at ff_1p08V_85C in the fast range with 21.9 mV, from either rail, in the CI run of 2026-12-21 (the other nine cases 0.3 to 6.6 mV). vbp carries about 3 pF of folding-source gates and vbcn 2 pF of cascode gates, and each was charged by one 100 nA branch, so the bias was still settling after 25 us. While the OTA outputs sat near ground, the DDA's integrating node x wound up to the supply, and it was still unwinding at the 32nd clock. Three units now feed vbp and two feed vbcn, at the same current density, for 0.36 uW more in the fast range at tt. The same case then read 1.5 mV, and the fast range at the other four corners 0.3 to 1.8 mV. A DDA integrating capacitor of 50 fF in place of 200 fF gave 4.1 mV on its own and 1.3 mV with the faster bias, so it was left at 200 fF.
+- In the last CI run of 2026-12-21 a 128-clock conversion took 363 to 455 s of ngspice analysis time at the five corners, with ten runs at once on 8 cores (density 363 to 427 s, agreement 390 to 455 s; the slowest were tt_1p20V_27C and ss_1p08V_m40C in the slow range), and the whole of CI took 74 minutes. The run before it, with one more long simulation beside it, took 435 to 548 s a conversion and 89 minutes in all. What stands between these and the goals is the count of time points around each clock edge, described below, and the 100 long runs that the rows need.
 - A 128-clock conversion with the drawn blocks took 13 to 15 minutes of ngspice analysis time in a density matrix run on 2026-12-21, ten runs at once on 8 cores with one device a finger, against the plan's 60 s. signoff's extraction lists every finger and dummy as a device, so the three drawn blocks grew from 65 to 149 devices, and a 32-clock conversion took 1.56 times as long as with the schematics. haadelta.merge now joins the parallel fingers of that extraction into one device with m and leaves out the shorted dummies (signoff checks the result against the schematic and Magic's capacitance): the same 32 clocks gave the same bits and V_N within 7 uV in 36% less CPU. What remains is the time points: they gather in the 4 ns after each clock edge, where about twenty gate transitions of the clock generator, the comparator and the feedback select follow one another. Removing the generator's whole delay chain saved only a quarter of the Newton iterations, a maximum step of tclk/10 saved 6%, and looser tolerances gave wrong edges (above). Each iteration costs about 2 ms for the modulator and its bench buffers.
+- In the CI run of 2026-12-21, with 2 fF on every node, the startup run at ff_1p32V_m40C in the fast range stopped with "timestep too small" at 7.324 us, exactly where the clock source's 1 ns edge starts. The last accepted points, 24 ns apart, show every node moving smoothly (the OTA outputs still settling from the supply ramp at 0.86 V, the DDA's sense nodes, the summing nodes), and nothing kicked. Newton then failed at every step size down to 3e-20 s from an accepted point, so the trouble is in the first step after the source's breakpoint and not in a moving node. 1 fF or 3 fF on every node, reltol = 1e-4, chgtol = 1e-15, trapezoidal integration, trtol = 1 or a maximum step of 4 ns each ran the case through; xmu = 0.4 did not. With 1 fF the case read 0.34 mV. Every other transient of that CI run had no stop: 50 density conversions, 30 agreement conversions, 20 offset samples, the model's 20 step and 20 droop runs, the comparator staircases and the other nine start-up cases. The row stays on the pending list until a change removes the stop from the whole run and not from this case alone.
+- `make frame` ran one 1024-clock frame at tt_1p20V_27C in the fast range at 0.6 V (50% of span) on 2026-12-21, with 1 fF on every node and the drawn blocks extracted: 512 ones of 1023 clocks, a corrected estimate of 50.009% and a decimated word of 50.0004% of span, in 2545 s of ngspice analysis time while ten other runs shared the 8 cores.
 
 ## Drawn blocks
 
@@ -54,7 +57,7 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 
 ## Model
 
-- The model's SNR hardly moves with finite gain. At tt in the fast range, with the other parameters as fitted there, a leak of 1e-3 a clock (63 dB) cost 0.4 dB and 3e-3 (54 dB) cost 2.6 dB, because the straight-line fit takes out the gain error and what is left is a bowed error of a few microvolts. Only a leak of 5e-3 (49 dB) took it below 72 dB (68.5 dB). Output-cascode bias slips in the bias block (the vbcn diode 3 um long, 1 um long or 4.2 um wide, the vbcp diode 2 um long) left 57 to 64 dB of gain, so none of them could be the planted model fault. The planted fault is the vbcp diode drawn 40 um wide: 50.2 dB at zero output at ss_1p08V_85C in the fast range, whose model SNR then falls from 79.2 to 71.5 dB.
+- The model's SNR hardly moves with finite gain. At tt in the fast range, with the other parameters as fitted there, a leak of 1e-3 a clock (63 dB) cost 0.4 dB and 3e-3 (54 dB) cost 2.6 dB, because the straight-line fit takes out the gain error and what is left is a bowed error of a few microvolts. Only a leak of 5e-3 (49 dB) took it below 72 dB (68.5 dB). Output-cascode bias slips in the bias block (the vbcn diode 3 um long, 1 um long or 4.2 um wide, the vbcp diode 2 um long) left 57 to 64 dB of gain, so none of them could be the planted model fault. The planted fault is the vbcp diode drawn 40 um wide: 50.2 dB at zero output at ss_1p08V_85C in the fast range, whose model SNR then falls from 79.2 to 71.5 dB; in the CI run of 2026-12-21 it took three of the ten cases below 72 dB, the lowest 69.1 dB at ss_1p08V_m40C in the fast range.
 - The noiseless loop alone gives about 78 dB on the 100-input grid, not the 92 dB that the ideal model reads. Inputs at simple fractions of the span (3/4 of span is one) put the integrator exactly on the comparator threshold every few clocks, and floating-point rounding settles every tie the same way, so the ideal model hides a quantization error that any noise, even 1 nV a clock, exposes (-127 uV at 3/4 of span). The noise budget of 17.4 uV leaves this out. The pytest case that expected the noise-only closed form within 1.5 dB at 200 uV a clock misses by 6.2 dB and stays in as a listed miss.
 
 ## Measurement

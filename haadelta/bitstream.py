@@ -22,7 +22,10 @@ class MeasureError(ValueError):
 
 @dataclass(frozen=True)
 class Conversion:
-    """Bits of clocks 1..N, the final integrator voltage V_N and the bench inputs."""
+    """Bits of clocks 1..N, the final integrator voltage V_N and the bench inputs.
+
+    voltages holds V_0..V_N where the measurement read them, and is empty for a model's conversion.
+    """
 
     bits: np.ndarray
     final: float
@@ -31,6 +34,7 @@ class Conversion:
     vrefn: float
     period: float = float("nan")
     supply: float = float("nan")
+    voltages: tuple = ()
 
     @property
     def clocks(self):
@@ -176,17 +180,21 @@ def read_conversion(vectors, clocks=128):
         bits[k] = logic_level(time, bit, lows[0] + MARGIN * half, edges[k + 1] - MARGIN * half, supply,
                               f"bit in the low half of clock {k + 1}")
 
-    # read V_N at the foot of the edge that starts clock N+1
+    # read V_0..V_N at the foot of the edges that start clocks 1..N+1
     feet = crossings(time, clk, FOOT * supply, +1)
-    feet = feet[(feet <= edges[-1]) & (feet > edges[-1] - EDGE_TOLERANCE * period)]
-    if len(feet) == 0:
-        raise MeasureError("no foot found for the rising edge that starts clock N+1")
-    final = float(np.interp(feet[-1], time, outn) - np.interp(feet[-1], time, outp))
+    voltages = []
+    for k, edge in enumerate(edges):
+        near = feet[(feet <= edge) & (feet > edge - EDGE_TOLERANCE * period)]
+        if len(near) == 0:
+            clock = "N+1" if k == clocks else str(k + 1)
+            raise MeasureError(f"no foot found for the rising edge that starts clock {clock}")
+        voltages.append(float(np.interp(near[-1], time, outn) - np.interp(near[-1], time, outp)))
+    final = voltages[-1]
 
     inputs = [average(time, values, edges[0], edges[-1]) for values in (vin, vrefp, vrefn)]
     if inputs[1] <= inputs[2]:
         raise MeasureError(f"vrefp {inputs[1]:.4f} V is not above vrefn {inputs[2]:.4f} V")
-    return Conversion(bits, final, *inputs, period=period, supply=supply)
+    return Conversion(bits, final, *inputs, period=period, supply=supply, voltages=tuple(voltages))
 
 
 def worst_error(results, targets=(0.1, 0.5, 0.9), tolerance=0.005):

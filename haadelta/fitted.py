@@ -9,18 +9,15 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .bitstream import MeasureError, crossings, load, read_conversion, signal
-from .noise import NoiseError, device_spectra, instance, integrate, sampled_ktc
+from .bitstream import MeasureError, load, read_conversion, signal
+from .noise import NoiseError, ota_devices, read_spectra, sampled_ktc
 from .raw import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("bias", "ota", "cmfb", "comparator", "clockgen", "dacsel", "tgate", "inverter")
-RATES = {0: 64e3, 1: 1.024e6}
-SLOW_PERIOD = 1 / 64e3
 VREFP, VREFN = 0.8, 0.4
 CS, CI, CP = 200e-15, 600e-15, 80e-15
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
-OTA_BLOCKS = ("xota", "xcmfb", "xbias")
 
 
 class BenchError(RuntimeError):
@@ -94,28 +91,18 @@ def gain_leak(directory):
 
 def charge_step(directory, leak):
     folder, _ = simulate("step", "benches/step.sp", directory)
-    vectors = read_raw(folder / "step.raw")
-    clocks = 12
-    conversion = read_conversion(vectors, clocks)
-    time, clk, reset, outp, outn = (signal(vectors, name) for name in ("time", "clk", "reset", "outp", "outn"))
-
-    # read V at the foot of each rising edge, as the measurement reads V_N
-    rising = crossings(time, clk, conversion.supply / 2, +1)
-    feet = crossings(time, clk, 0.1 * conversion.supply, +1)
-    fall = crossings(time, reset, conversion.supply / 2, -1)[0]
-    start = int(np.argmin(np.abs(rising - fall)))
-    edges = rising[start:start + clocks + 1]
-    marks = [feet[feet <= edge][-1] for edge in edges]
-    voltages = np.interp(marks, time, outn) - np.interp(marks, time, outp)
-    return model.step_fit(voltages, conversion.bits, conversion.vin, conversion.vrefp, conversion.vrefn, leak)
+    conversion = read_conversion(read_raw(folder / "step.raw"), clocks=12)
+    return model.step_fit(conversion.voltages, conversion.bits, conversion.vin, conversion.vrefp, conversion.vrefn,
+                          leak)
 
 
 def droop(directory, period):
     folder, _ = simulate("droop", "benches/droop.sp", directory)
     vectors = read_raw(folder / "droop.raw")
     time, held = signal(vectors, "time"), signal(vectors, "held")
-    tclk = 1 / RATES[rate_range()]
-    inside = time >= 1.5 * tclk + 1e-6
+
+    # fit from 1 us after reset falls, at 1.5 clock periods
+    inside = time >= 1.5 * period + 1e-6
     return model.droop_fit(time[inside], held[inside], period)
 
 
@@ -127,18 +114,12 @@ def threshold(directory):
 def noise(directory, rate):
     """Return the white noise per clock and the flicker coefficient, both input-referred."""
     folder, _ = simulate("noise", "benches/noise.sp", directory)
-    sampling = read_raw(folder / "noise_sampling.raw")
-    ota = read_raw(folder / "noise_ota.raw")
-    frequency = np.asarray(ota["frequency"]).real
-    transfer = (np.asarray(ota["onoise_spectrum"]) / np.asarray(ota["inoise_spectrum"])) ** 2
+    sampling, ota = read_spectra(folder / "noise_sampling.raw", folder / "noise_ota.raw")
 
     # sum the OTA devices: white above half the rate is sampled each clock, baseband is referred to the input
-    sampled = 0.0
-    baseband = np.zeros_like(frequency)
-    for name, density in device_spectra(ota).items():
-        if any(part in OTA_BLOCKS for part in instance(name).split(".")):
-            sampled += integrate(frequency, density**2, low=rate / 2)
-            baseband += density**2 / transfer
+    frequency, devices = ota_devices(ota, rate)
+    sampled = sum(variance for variance, _ in devices.values())
+    baseband = sum(referred for _, referred in devices.values())
     band = (frequency >= rate / 1024 / 100) & (frequency <= rate / 2)
     white_density, flicker = model.noise_fit(frequency[band], np.sqrt(baseband[band]))
 
@@ -153,7 +134,7 @@ def rate_range():
 
 def fit(directory, with_noise):
     """Simulate the block benches at this corner and return the model's parameters."""
-    rate = RATES[rate_range()]
+    rate = model.RATES[rate_range()]
     period = 1 / rate
     gain_db, leak = gain_leak(directory)
     gain, offset = charge_step(directory, leak)

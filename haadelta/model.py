@@ -135,6 +135,11 @@ def snr_db(parameters, vrefp=0.8, vrefn=0.4, inputs=100, seed=1):
     threshold every few clocks and rounding settles each tie the same way. Any noise, even 1 nV, settles
     the ties at random and moves such an input by up to about 150 uV, so the noiseless score flatters the loop.
     """
+    return line_errors(parameters, vrefp, vrefn, inputs, seed)[2]
+
+
+def line_errors(parameters, vrefp=0.8, vrefn=0.4, inputs=100, seed=1):
+    """Return the inputs in V, their errors in V after the straight-line fit, and the SNR in dB, as snr_db."""
     span = vrefp - vrefn
     levels = vrefn + span * np.linspace(0.05, 0.95, inputs)
     generators = [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(inputs)]
@@ -142,8 +147,8 @@ def snr_db(parameters, vrefp=0.8, vrefn=0.4, inputs=100, seed=1):
 
     # fit a line and refer its residual to the input
     slope, intercept = np.polyfit(levels, words, 1)
-    error = (words - (slope * levels + intercept)) / slope
-    return float(20 * np.log10((span / np.sqrt(12)) / np.sqrt(np.mean(error**2))))
+    errors = (words - (slope * levels + intercept)) / slope
+    return levels, errors, float(20 * np.log10((span / np.sqrt(12)) / np.sqrt(np.mean(errors**2))))
 
 
 def array(name, values, length=None):

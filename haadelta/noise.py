@@ -4,6 +4,7 @@ import numpy as np
 from .raw import read_raw
 
 BOLTZMANN = 1.380649e-23
+BLOCKS = ("xota", "xcmfb", "xbias")
 
 
 class NoiseError(ValueError):
@@ -52,7 +53,27 @@ def sampled_ktc(vectors):
     return integrate(frequency, np.asarray(vectors["onoise_spectrum"]) ** 2)
 
 
-def estimate(sampling, ota, rate, clocks=1024, blocks=("xota", "xcmfb", "xbias")):
+def ota_devices(ota, rate, blocks=BLOCKS):
+    """Return the frequency and, for each device of blocks in the OTA plot, its white variance sampled each
+    clock (its output noise above half the rate) and its density squared referred to the OTA's input."""
+    frequency = np.asarray(ota["frequency"]).real
+    output = np.asarray(ota["onoise_spectrum"])
+    referred = np.asarray(ota["inoise_spectrum"])
+    if np.any(referred <= 0):
+        raise NoiseError("input-referred noise density is not positive")
+    transfer = (output / referred) ** 2
+    devices = {}
+    for name, density in device_spectra(ota).items():
+        path = instance(name)
+        if any(part in blocks for part in path.split(".")):
+            squared = density**2
+            devices[path] = (integrate(frequency, squared, low=rate / 2), squared / transfer)
+    if not devices:
+        raise NoiseError(f"no device of {', '.join(blocks)} in the noise plot")
+    return frequency, devices
+
+
+def estimate(sampling, ota, rate, clocks=1024, blocks=BLOCKS):
     """Return the input-referred rms noise of the decimated output, and each device's variance in it as
     (sampled, baseband): white noise sampled each clock, and noise below half the rate through the filter.
 
@@ -60,12 +81,7 @@ def estimate(sampling, ota, rate, clocks=1024, blocks=("xota", "xcmfb", "xbias")
     the right plates of the two Cs (each Cs leaves with Cs times the noise across it, an input-referred
     error), input a source in series with the OTA's positive gate.
     """
-    frequency = np.asarray(ota["frequency"]).real
-    output = np.asarray(ota["onoise_spectrum"])
-    referred = np.asarray(ota["inoise_spectrum"])
-    if np.any(referred <= 0):
-        raise NoiseError("input-referred noise density is not positive")
-    transfer = (output / referred) ** 2
+    frequency, devices = ota_devices(ota, rate, blocks)
     frame = rate / clocks
     decimation = filter_power(frequency, rate, clocks)
     share = 4 / (3 * clocks)
@@ -74,25 +90,24 @@ def estimate(sampling, ota, rate, clocks=1024, blocks=("xota", "xcmfb", "xbias")
     shares = {"kT/C of both halves": (4 * sampled_ktc(sampling) * share, 0.0)}
 
     # OTA devices: sampled white noise above half the rate, filtered baseband noise below it
-    for name, density in device_spectra(ota).items():
-        path = instance(name)
-        if not any(part in blocks for part in path.split(".")):
-            continue
-        squared = density**2
-        sampled = integrate(frequency, squared, low=rate / 2) * share
-        baseband = integrate(frequency, squared / transfer * decimation, low=frame / 100, high=rate / 2)
-        shares[path] = (sampled, baseband)
-    if len(shares) == 1:
-        raise NoiseError(f"no device of {', '.join(blocks)} in the noise plot")
+    for path, (sampled, referred) in devices.items():
+        baseband = integrate(frequency, referred * decimation, low=frame / 100, high=rate / 2)
+        shares[path] = (sampled * share, baseband)
     total = sum(sampled + baseband for sampled, baseband in shares.values())
     return float(np.sqrt(total)), shares
 
 
-def report(sampling_path, ota_path, rate, clocks=1024):
+def read_spectra(sampling_path, ota_path):
+    """Return the vectors of the sampling and OTA .noise plots, each checked for its spectra."""
     sampling = read_raw(sampling_path)
     ota = read_raw(ota_path)
     for vectors, path in ((sampling, sampling_path), (ota, ota_path)):
         for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
             if name not in vectors:
                 raise NoiseError(f"{path}: no vector {name!r}")
+    return sampling, ota
+
+
+def report(sampling_path, ota_path, rate, clocks=1024):
+    sampling, ota = read_spectra(sampling_path, ota_path)
     return estimate(sampling, ota, rate, clocks)

@@ -133,3 +133,15 @@ def test_bit_change_on_a_slow_rising_edge():
     early["v(bit)"] = np.interp(time + 7.0e-9, time, bit)
     with pytest.raises(MeasureError, match="while clk is low"):
         read_conversion(early, 8)
+
+
+def test_integrator_voltage_at_every_clock():
+    # the ideal loop of the case generator: 0.7616 V in, 7 ones of 8
+    vin, gain, voltages = 0.7616, 1 / 3, [0.0]
+    for _ in range(8):
+        bit = 1 if voltages[-1] > 0 else 0
+        voltages.append(voltages[-1] + gain * (vin - (0.8 if bit else 0.4)))
+    conversion = load(CASES / "density/input_90.raw", clocks=8)
+    assert len(conversion.voltages) == 9
+    assert conversion.voltages == pytest.approx(voltages, abs=1e-6)
+    assert conversion.voltages[-1] == conversion.final

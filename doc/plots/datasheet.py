@@ -422,24 +422,6 @@ def read_snr(run):
     return number(total.group(1), path), parameters
 
 
-def model_errors(model, parameters, vrefp, vrefn, inputs=100, seed=1):
-    """Return the inputs in % of span, their errors in V after the straight-line fit, and the SNR in dB.
-
-    This follows model.snr_db step by step, which returns the SNR alone.
-    """
-    # convert each input in one frame
-    span = vrefp - vrefn
-    levels = vrefn + span * np.linspace(0.05, 0.95, inputs)
-    generators = [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(inputs)]
-    words = np.array([model.frame(level, vrefp, vrefn, parameters, rng) for level, rng in zip(levels, generators)])
-
-    # fit a line and refer its residual to the input
-    slope, intercept = np.polyfit(levels, words, 1)
-    errors = (words - (slope * levels + intercept)) / slope
-    snr = float(20 * np.log10((span / np.sqrt(12)) / np.sqrt(np.mean(errors**2))))
-    return 100 * (levels - vrefn) / span, errors, snr
-
-
 def model_error(folders, corners, rows):
     # import the project's model
     sys.path.insert(0, str(ROOT))
@@ -462,11 +444,10 @@ def model_error(folders, corners, rows):
             parameters = model.Parameters(**values)
         except (TypeError, ValueError) as error:
             raise InputError(f"{path}: the parameters do not make a model ({error})") from None
-        inputs, errors, snr = model_errors(model, parameters, VREFP, VREFN)
+        levels, errors, snr = model.line_errors(parameters, VREFP, VREFN)
+        inputs = 100 * (levels - VREFN) / (VREFP - VREFN)
 
-        # check the rerun
-        if not np.isclose(snr, model.snr_db(parameters, VREFP, VREFN), rtol=0, atol=1e-9):
-            raise InputError(f"{ROOT / 'haadelta/model.py'}: snr_db no longer computes as this plot reruns it")
+        # check the rerun against the printed SNR
         if abs(snr - printed) > SNR_TOLERANCE_DB:
             raise InputError(f"{path}: the printed parameters give {snr:.3f} dB, the log {printed:.3f} dB")
         axis.plot(inputs, 1e6 * errors, marker=MARKERS[rate_range], markersize=4, linestyle="none",

@@ -52,7 +52,7 @@ Without it the operating point may leave bit mid-rail (0.64 V at ff_1p32V_m40C),
 
 ## Layout
 
-The OTA, the DDA and the comparator are drawn by Magic Tcl scripts in layout/ from the kit's device generators. `make layout` writes build/layout/*.gds, and every bench of signoff/haadelta.toml then simulates their C-only extraction. Each block has its own configuration of kind analog (signoff/ota.toml, cmfb.toml, comparator.toml) with zero DRC errors, an LVS match and one row on the block alone. The switches, capacitors, bias, clock generator and feedback select stay schematic with estimated wire loads.
+The OTA, the DDA and the comparator are drawn by Magic Tcl scripts in layout/ from the kit's device generators. `make layout` writes build/layout/*.gds, and every bench of signoff/haadelta.toml then simulates their C-only extraction. Each block has its own configuration of kind analog (signoff/ota.toml, cmfb.toml, comparator.toml) with zero DRC errors, an LVS match and one row on the block alone; the areas below are the figures of those configurations in the last CI run of 2026-12-21, where each ended SIGNOFF PASS. The switches, capacitors, bias, clock generator and feedback select stay schematic with estimated wire loads.
 
 | Block | Area | Matching | Own row |
 |---|---|---|---|

@@ -110,7 +110,7 @@ doc/plots/datasheet.py draws these five from a signoff run's folder (`make plots
 | cmfb | 2853 um2 | ![cmfb](plots/layout_cmfb.png) |
 | comparator | 209 um2 | ![comparator](plots/layout_comparator.png) |
 
-Each has zero DRC errors and an LVS match in its own configuration (signoff/ota.toml, cmfb.toml, comparator.toml), which also holds one row on the block alone. doc/plots/layouts.py draws the pictures from build/layout.
+Each has zero DRC errors and an LVS match in its own configuration (signoff/ota.toml, cmfb.toml, comparator.toml), which also holds one row on the block alone. The areas are the figures of those configurations in the same CI run, where each ended SIGNOFF PASS. doc/plots/layouts.py draws the pictures from build/layout.
 
 ## Not yet shown
 

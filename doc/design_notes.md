@@ -62,4 +62,5 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 
 ## Measurement
 
+- The datasheet plot script stopped on the CI run's values.csv, because it took every row and the offset row holds two values at one place (mean less and plus 3 sigma). It now reads only the power rows, the only ones it plots from that file.
 - The first noise estimate read 48 uV at tt and 85 C. It referred the OTA's sampled noise through the output divided by g, which counts the output's noise as charge. The charge that Cs carries away holds Cs times the noise across it, so the bench now takes .noise across the right plates of both Cs, which is already input-referred and includes the band limit of the p2 switches. The summing node itself overstated the cascodes' share, whose noise lies above that band.

@@ -42,7 +42,7 @@ In p1 (clk high) the positive sampling capacitor Cs holds vin against vcm, and t
 
 Include circuits/*.spice (or the extracted netlists that `signoff extract` writes for the drawn blocks), instantiate `modulator` by its ports, and drive clk, reset and range from logic buffers. The kit's .spiceinit and `PDK=ihp-sg13g2` are needed outside signoff. Use the options of signoff/blocks.toml:
 
-    .option reltol=5e-4 chgtol=2e-15 method=gear noopiter cshunt=2e-15
+    .option reltol=1e-4 chgtol=2e-15 method=gear noopiter cshunt=2e-15
 
 The operating point then converges at every corner in both ranges with no node sets. noopiter is needed at ss_1p08V_m40C, where the first direct Newton iteration fails. The set-reset latch that holds the bit has no preferred state, so give it one:
 

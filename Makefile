@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := ota cmfb comparator
 CONFIGS := ota cmfb comparator haadelta
 
-.PHONY: setup convert frame test pytest signoff bench layout mismatch crossings plots clean
+.PHONY: setup convert frame test pending pytest signoff bench layout mismatch crossings plots clean
 
 setup: $(VENV)/.done
 
@@ -75,7 +75,12 @@ pytest: setup
 signoff: setup layout
 	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml -j $(JOBS) || status=1; done; exit $$status
 
-test: pytest signoff
+# Print the open items first, so that every CI log lists them
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pending pytest signoff
 
 clean:
 	rm -rf build $(VENV)

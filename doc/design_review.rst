@@ -130,10 +130,11 @@ show is listed here with its fix and with the test or run that covers it now.
      - 2 fF from every node to ground in the configuration, a clock
        generator of fast static stages, drivers and line loads on every
        bench-driven net, and a charge tolerance below the charge of a logic
-       node.
+       node. The last stops were NaN Newton iterates that ngspice keeps for
+       every retry; Newton now converges to reltol = 1e-4.
      - density matrix of 50 conversions, its stops counted in the design
-       notes; density, function_typical and function_corners rows; one
-       start-up case still stops (signoff/pending)
+       notes; density, function_typical, function_corners and startup rows
+       in CI
    * - R3.2
      - The clock generator was 64 of the 195 MOS devices, its L = 4 um
        stages into MOS-gate loads gave 11.8 ns gaps and slow edges, and it

@@ -124,27 +124,27 @@ The second runs flow/run.sh, which takes rtl/ through the kit's stock OpenROAD f
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row of the specification in the last `signoff run` of signoff/haadelta.toml that `.ci/run` made in a fresh clone on 2026-12-21, over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. That run took 74 minutes on 8 cores (.ci/run whole, 541 CPU minutes) and ended SIGNOFF OPEN.
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row of the specification in the last `signoff run` of signoff/haadelta.toml that `.ci/run` made in a fresh clone on 2026-12-21, over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. That run, on commit 860d0a7 with Newton converged to reltol = 1e-4, took 126 minutes on 8 cores (.ci/run whole; its CPU time was not measured) and ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_typical, function_corners | at most 2% of span | 0.469% | every corner, the count quantization | extracted core | met |
 | density | at most 2% of span | 0.156% | every corner | extracted core | met |
 | ota_gain | at least 66 dB | 71.6 dB | ss_1p08V_85C fast | extracted OTA and DDA | met |
-| offset | within +-20 mV at 3 sigma | -4.92 to 5.05 mV | tt_1p20V_27C fast, 20 samples | extracted core | met |
+| offset | within +-20 mV at 3 sigma | -4.93 to 5.05 mV | tt_1p20V_27C fast, 20 samples | extracted core | met |
 | noise | at most 22 uV rms | 18.1 uV | ff_1p08V_85C slow, 85 C | .noise plus sampled kT/C, an estimate | met |
-| snr | at least 72 dB | 77.7 dB | ff_1p32V_m40C slow | model | met |
-| snr_stretch | at least 78 dB | 77.7 dB | ff_1p32V_m40C slow | model | missed (stretch) |
+| snr | at least 72 dB | 77.98 dB | ff_1p32V_m40C slow | model | met |
+| snr_stretch | at least 78 dB | 77.98 dB | ff_1p32V_m40C slow | model | missed (stretch) |
 | agreement | at most 0.5% of span | 0.036% | ff_1p32V_m40C slow | model and extracted core | met |
 | power_slow | at most 1.5 uW | 0.441 uW | tt_1p20V_27C | extracted core | met |
-| power_fast | at most 10 uW | 4.83 uW | tt_1p20V_27C | extracted core | met |
+| power_fast | at most 10 uW | 4.84 uW | tt_1p20V_27C | extracted core | met |
 | stability_dm | at least 60 deg | 63.2 deg | ff_1p32V_m40C fast | extracted core | met |
 | stability_cm | at least 60 deg | 64.3 deg | tt_1p20V_27C slow | extracted core | met |
-| startup | at most 10 mV | 4.80 mV in nine cases | ff_1p08V_85C slow | extracted core | pending: the tenth case, ff_1p32V_m40C fast, stopped |
+| startup | at most 10 mV | 4.81 mV | ff_1p08V_85C slow | extracted core | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | met |
 | logic_setup, logic_hold, logic_route | at least 0 ns, 0 | 37.8 ns, 0.118 ns, 0 violations | | stock flow | met |
 
-The verdict is SIGNOFF OPEN, which is not a sign-off: the start-up case at ff_1p32V_m40C in the fast range stopped with "timestep too small" and is on the pending list. The run before it, on the same netlists without that pending row, gave the same figures and ended SIGNOFF FAIL. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow), the pixel's readout gate left out of the clock enable (logic_bench), and the vbcp diode drawn 40 um wide in place of 0.4 um (snr, 69.1 dB at ss_1p08V_m40C in the fast range, three of ten cases below 72 dB). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS.
+The verdict is SIGNOFF PASS: all 18 rows of the locked limits are met in that run, and no transient stopped (50 density conversions, 30 agreement conversions, 20 offset samples, ten start-up cases and the model's block benches). The stretch row snr_stretch is printed and gates nothing; it is missed by 0.02 dB at ff_1p32V_m40C in the slow range and met at the other four corners. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow, 4.29 uW), the pixel's readout gate left out of the clock enable (logic_bench, 7 failed words), and the vbcp diode drawn 40 um wide in place of 0.4 um (snr, 69.3 dB at ss_1p08V_m40C in the fast range, three of ten cases below 72 dB). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS. The items still open are in signoff/pending, which `make test` prints first.
 
 ## Model
 

@@ -2,7 +2,7 @@
 
 You run these checks with `make crossings`, outside CI. Each block's shortest bench runs at the two crossings that the specification's ranges allow, slow and cold (ss_1p08V_m40C) and fast and hot at low supply (ff_1p08V_85C), and at two corners that cross the passives against the transistors: fast devices with slow passives (ff_1p32V_m40C_passives_wcs, res and cap wcs) and slow devices with fast passives (ss_1p08V_85C_passives_bcs, res and cap bcs). The corners are in benches/crossings.toml. The OTA, DDA and comparator are their extracted layouts; the bias check probes devices by name and so runs on the schematics.
 
-Every figure below comes from the run of 2026-12-21 (`make crossings` on the netlists of this page's commit). No bench is judged by a row here, so the table says what was expected.
+Every figure below comes from the run of 2026-12-21 (`make crossings` on the present netlists, with the configuration's reltol then at 5e-4), except the one case run again at reltol = 1e-4, which the failures below give. No bench is judged by a row here, so the table says what was expected.
 
 ## Results
 
@@ -21,5 +21,5 @@ Every figure below comes from the run of 2026-12-21 (`make crossings` on the net
 
 ## Failures and open points
 
-- clockgen_check stopped with "timestep too small" at ss_1p08V_85C_passives_bcs in the slow range, 1.5 ns into the 5 ns clock edge (7.814 us). The last accepted points show the bench clock at 0.32 V, the input inverter's output kicked 3 mV above the supply through its gate overlap, and the node between the series PMOS devices of the first NOR gate floating at 1.0385 V between two off devices. Any change to the deck ran it through: no node capacitance option, 2 fF from every node, 5 fF on the two NOR stack nodes alone, the default charge tolerance, reltol = 1e-4, a maximum step of tclk/1000, or trapezoidal integration. The case is listed under crossings in signoff/pending.
+- clockgen_check stopped with "timestep too small" at ss_1p08V_85C_passives_bcs in the slow range, 1.5 ns into the 5 ns clock edge (7.814 us). The last accepted points show the bench clock at 0.32 V, the input inverter's output kicked 3 mV above the supply through its gate overlap, and the node between the series PMOS devices of the first NOR gate floating at 1.0385 V between two off devices. Any change to the deck ran it through: no node capacitance option, 2 fF from every node, 5 fF on the two NOR stack nodes alone, the default charge tolerance, reltol = 1e-4, a maximum step of tclk/1000, or trapezoidal integration. With the present configuration (reltol = 1e-4), clockgen_check alone was run again at this corner in both ranges on 2026-12-21 (`signoff sim benches/crossings.toml clockgen_check --corner ss_1p08V_85C_passives_bcs --at range=0,1`): it did not stop, and gave a least gap of 1.43 ns in both ranges at both edge rates, with no feedback-select errors. The other crossing runs in the table were made at reltol = 5e-4 and were not repeated.
 - The fast-to-slow current ratio falls to 14.2 at ff_1p08V_85C: leakage adds to the slow range's 6.25 nA units. The slow range then runs about 12% above one sixteenth of the fast current, which costs power but no row.

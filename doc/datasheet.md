@@ -57,26 +57,26 @@ The benches drive vin through 100 kOhm and 20 fF, the references and vcm through
 
 ## Electrical characteristics
 
-Every figure below comes from the last `signoff run` of signoff/haadelta.toml that `.ci/run` made on 2026-12-21 in a fresh clone (verdict SIGNOFF OPEN, with the stopped start-up case on the pending list), over the five corners tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C, in both ranges. Transistor figures simulate the OTA, the DDA and the comparator from their extracted layouts (C only), and the bias, switches, capacitors, clock generator and feedback select from their schematics with estimated wire loads. Typical is tt_1p20V_27C; minimum and maximum are taken over the ten corner and range cases.
+Every figure below comes from the last `signoff run` of signoff/haadelta.toml that `.ci/run` made on 2026-12-21 in a fresh clone on commit 860d0a7, with Newton converged to reltol = 1e-4 (verdict SIGNOFF PASS), over the five corners tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C, in both ranges. Transistor figures simulate the OTA, the DDA and the comparator from their extracted layouts (C only), and the bias, switches, capacitors, clock generator and feedback select from their schematics with estimated wire loads. Typical is tt_1p20V_27C; minimum and maximum are taken over the ten corner and range cases.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
 | Ones-density error over 128 clocks at 10, 50 and 90% of span | | 0.156 | 0.156 | at most 2 | % of span | transistors |
 | Ones-density error over 128 clocks at 5 to 95% of span | | 0.469 | 0.469 | at most 2 | % of span | transistors |
 | OTA DC gain with its integrator load, over +-0.2 V | 71.6 | 81.9 | 84.6 | at least 66 | dB | transistors |
-| Input-referred offset, mean -3 sigma to mean +3 sigma, 20 mismatch samples, fast range | -4.92 | 0.06 | 5.05 | +-20 | mV | transistors |
+| Input-referred offset, mean -3 sigma to mean +3 sigma, 20 mismatch samples, fast range | -4.93 | 0.06 | 5.05 | +-20 | mV | transistors |
 | Input-referred noise of the decimated output at 85 C | 16.5 | 17.8 (slow), 16.7 (fast) | 18.1 | at most 22 | uV rms | .noise plus sampled kT/C, an estimate |
-| SNR, 100 DC inputs from 5 to 95% of span, one frame each | 77.7 | 78.6 (slow), 79.9 (fast) | 80.3 | at least 72 | dB | model |
-| SNR in the slow range | 77.7 | 78.6 | 78.7 | at least 78 (stretch) | dB | model |
-| Model estimate against the transistors' estimate, 128 clocks, 10, 50 and 90% of span | | 0.010 (slow), 0.008 (fast) | 0.036 | at most 0.5 | % of span | model and transistors |
+| SNR, 100 DC inputs from 5 to 95% of span, one frame each | 77.98 | 78.5 (slow), 79.8 (fast) | 80.5 | at least 72 | dB | model |
+| SNR in the slow range | 77.98 | 78.5 | 78.5 | at least 78 (stretch) | dB | model |
+| Model estimate against the transistors' estimate, 128 clocks, 10, 50 and 90% of span | | 0.011 (slow), 0.007 (fast) | 0.036 | at most 0.5 | % of span | model and transistors |
 | Phase margin of the differential loop, least of p1, p2 and reset | 63.2 | 69.8 (slow), 66.2 (fast) | 71.0 | at least 60 | deg | transistors |
 | Phase margin of the common-mode loop, least of p1, p2 and reset | 64.3 | 64.3 (slow), 87.0 (fast) | 100.7 | at least 60 | deg | transistors |
-| Output common mode 32 clocks after a supply ramp, from either rail | 0.85 | 1.16 (slow), 1.49 (fast) | 4.80 | at most 10 | mV | transistors, nine of ten cases |
+| Output common mode 32 clocks after a supply ramp, from either rail | 0.32 | 1.16 (slow), 1.49 (fast) | 4.81 | at most 10 | mV | transistors |
 | Supply power of the modulator, slow range | | 0.441 | | at most 1.5 | uW | transistors, tt only |
-| Supply power of the modulator, fast range | | 4.83 | | at most 10 | uW | transistors, tt only |
+| Supply power of the modulator, fast range | | 4.84 | | at most 10 | uW | transistors, tt only |
 | Power of one coefficient generator and one pixel decimator at 20.48 MHz | | | 81.6 | | uW | flow's power report, worse Liberty corner |
 
-Every complete conversion gave exactly the ideal count, 7, 13, 64, 115 and 121 ones of 128 at 5, 10, 50, 90 and 95% of span, so the density errors are the count quantization alone. In the start-up case at ff_1p32V_m40C in the fast range, ngspice stopped with "timestep too small" where the clock source's edge starts at 7.324 us, and the row is on the pending list with that case; with 1 fF in place of 2 fF on every node the same case read 0.34 mV. The stretch SNR of 78 dB in the slow range is met at three corners and missed at ff_1p32V_m40C (77.7 dB) and ff_1p08V_85C (78.0 dB, 77.96 before rounding). The decimator's power covers the block that the flow builds, one generator with one pixel and its clock tree, at the flow's default switching activity; the generator is shared by the array, so a pixel's own share is much lower.
+Every complete conversion gave exactly the ideal count, 7, 13, 64, 115 and 121 ones of 128 at 5, 10, 50, 90 and 95% of span, so the density errors are the count quantization alone. No transient of the run stopped. The stretch SNR of 78 dB in the slow range is met at four corners and missed at ff_1p32V_m40C (77.98 dB). The decimator's power covers the block that the flow builds, one generator with one pixel and its clock tree, at the flow's default switching activity; the generator is shared by the array, so a pixel's own share is much lower.
 
 ## Curves
 
@@ -114,4 +114,4 @@ Each has zero DRC errors and an LVS match in its own configuration (signoff/ota.
 
 ## Not yet shown
 
-The 2 by 2 pixel tile around one shared coefficient generator is not built. A 128-clock transistor conversion takes 6 to 8 minutes of ngspice time when ten run at once on 8 cores, against the 60 s that the plan aimed at. One crossing run of the clock generator stopped (doc/crossings.md).
+The 2 by 2 pixel tile around one shared coefficient generator is not built. A 128-clock transistor conversion takes 9 to 14 minutes of ngspice time when ten run at once on 8 cores (CI run on 860d0a7), against the 60 s that the plan aimed at.

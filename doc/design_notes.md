@@ -43,7 +43,7 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 - In the last CI run of 2026-12-21 a 128-clock conversion took 363 to 455 s of ngspice analysis time at the five corners, with ten runs at once on 8 cores (density 363 to 427 s, agreement 390 to 455 s; the slowest were tt_1p20V_27C and ss_1p08V_m40C in the slow range), and the whole of CI took 74 minutes. The run before it, with one more long simulation beside it, took 435 to 548 s a conversion and 89 minutes in all. What stands between these and the goals is the count of time points around each clock edge, described below, and the 100 long runs that the rows need.
 - A 128-clock conversion with the drawn blocks took 13 to 15 minutes of ngspice analysis time in a density matrix run on 2026-12-21, ten runs at once on 8 cores with one device a finger, against the plan's 60 s. signoff's extraction lists every finger and dummy as a device, so the three drawn blocks grew from 65 to 149 devices, and a 32-clock conversion took 1.56 times as long as with the schematics. haadelta.merge now joins the parallel fingers of that extraction into one device with m and leaves out the shorted dummies (signoff checks the result against the schematic and Magic's capacitance): the same 32 clocks gave the same bits and V_N within 7 uV in 36% less CPU. What remains is the time points: they gather in the 4 ns after each clock edge, where about twenty gate transitions of the clock generator, the comparator and the feedback select follow one another. Removing the generator's whole delay chain saved only a quarter of the Newton iterations, a maximum step of tclk/10 saved 6%, and looser tolerances gave wrong edges (above). Each iteration costs about 2 ms for the modulator and its bench buffers.
 - In the CI run of 2026-12-21, with 2 fF on every node, the startup run at ff_1p32V_m40C in the fast range stopped with "timestep too small" at 7.324 us, exactly where the clock source's 1 ns edge starts. The last accepted points, 24 ns apart, show every node moving smoothly (the OTA outputs still settling from the supply ramp at 0.86 V, the DDA's sense nodes, the summing nodes), and nothing kicked. Newton then failed at every step size down to 3e-20 s from an accepted point, so the trouble is in the first step after the source's breakpoint and not in a moving node. 1 fF or 3 fF on every node, reltol = 1e-4, chgtol = 1e-15, trapezoidal integration, trtol = 1 or a maximum step of 4 ns each ran the case through; xmu = 0.4 did not. With 1 fF the case read 0.34 mV. Every other transient of that CI run had no stop: 50 density conversions, 30 agreement conversions, 20 offset samples, the model's 20 step and 20 droop runs, the comparator staircases and the other nine start-up cases. The row stays on the pending list until a change removes the stop from the whole run and not from this case alone.
-- That start-up stop is a NaN, not a kicked node. With `set ngdebug`, ngspice reports the solution as NaN in the attempts after the clock source's breakpoint at 7.324 us (at vin, the first node that it checks), and the matrix dump after the stop holds NaN. ngspice's transient loop starts each retry from the last Newton iterate, and the kit's PSP models (OSDI) take no predicted voltages, so once one iterate is NaN every smaller step fails as well, down to 3e-20 s. Paused at the breakpoint and resumed with the clock held low, or with its edge 5 ns later, the run went on; with a 0.5 or 2 ns edge, a 1.30 V swing, or the edge 0.1 or 0.5 ns later, it stopped at the same point. Each of these ran some cases through and left others stopped: a maximum step of tclk/80, 1 kOhm and 20 fF between the clock source and its first buffer, a 4x second clock buffer, a behavioural first clock buffer, and a reference current that cannot pull iref above the supply. To count stops rather than judge one case, six variants of the same case (the supply through 10 Ohm, with or without 1 pF, 100 Ohm, 4 fF on every node, tclk/80) were run at ff_1p32V_m40C in the fast range. At reltol = 5e-4 all six stopped: three 0.3 ns into a falling clock edge, one at a rising edge's breakpoint, one 0.4 ns into a rising edge and one during the supply ramp. The 1 pF variant stopped at the same instant with tclk/40 and tclk/80. At 2.5e-4 two stopped, and at 1e-4 one (100 Ohm, at 7.324 us); trtol = 2 at 5e-4 left the same two as 2.5e-4, and trtol = 1 did not run those two through. reltol = 1e-4 had also run the start-up stop, the step bench's stop and the crossing's stop through, so the configuration now converges Newton to reltol = 1e-4. Earlier runs had found the same 32 bits at 5e-4, 1e-4 and 2e-5 (see above). The start-up case cost 1.7 times the CPU of reltol = 5e-4 (426 to 448 s against 222 to 287 s for the runs of the same deck that finished at 5e-4).
+- That start-up stop is a NaN, not a kicked node. With `set ngdebug`, ngspice reports the solution as NaN in the attempts after the clock source's breakpoint at 7.324 us (at vin, the first node that it checks), and the matrix dump after the stop holds NaN. As ngspice's source reads, its transient loop starts each retry from the last Newton iterate, and the OSDI models (the kit's PSP) take no predicted voltages, so once one iterate is NaN every smaller step fails as well, down to 3e-20 s. Paused at the breakpoint and resumed with the clock held low, or with its edge 5 ns later, the run went on; with a 0.5 or 2 ns edge, a 1.30 V swing, or the edge 0.1 or 0.5 ns later, it stopped at the same point. Each of these ran some cases through and left others stopped: a maximum step of tclk/80, 1 kOhm and 20 fF between the clock source and its first buffer, a 4x second clock buffer, a behavioural first clock buffer, and a reference current that cannot pull iref above the supply. To count stops rather than judge one case, six variants of the same case (the supply through 10 Ohm, with or without 1 pF, 100 Ohm, 4 fF on every node, tclk/80) were run at ff_1p32V_m40C in the fast range. At reltol = 5e-4 all six stopped: three 0.3 ns into a falling clock edge, one at a rising edge's breakpoint, one 0.4 ns into a rising edge and one during the supply ramp. The 1 pF variant stopped at the same instant with tclk/40 and tclk/80. At 2.5e-4 two stopped, and at 1e-4 one (100 Ohm, at 7.324 us); trtol = 2 at 5e-4 left the same two as 2.5e-4, and trtol = 1 did not run those two through. reltol = 1e-4 had also run the start-up stop, the step bench's stop and the crossing's stop through, so the configuration now converges Newton to reltol = 1e-4. Earlier runs had found the same 32 bits at 5e-4, 1e-4 and 2e-5 (see above). The start-up case cost 1.7 times the CPU of reltol = 5e-4 (426 to 448 s against 222 to 287 s for the runs of the same deck that finished at 5e-4).
 - The CI run on commit 860d0a7 of 2026-12-21, with reltol = 1e-4, had no stop in any transient and ended SIGNOFF PASS. A 128-clock conversion took 728 to 862 s of ngspice analysis time in the density bench and 562 to 682 s in the agreement bench, ten runs at once on 8 cores, about twice the 363 to 455 s of the run at reltol = 5e-4, and the whole of .ci/run took 126 minutes against 74. The figures moved little: the density counts were the same, the model SNR moved by up to 0.6 dB (worst 77.98 dB against 77.71 dB), agreement by up to 0.004% of span, and the start-up case that had stopped read 0.32 mV.
 - `make frame` ran one 1024-clock frame at tt_1p20V_27C in the fast range at 0.6 V (50% of span) on 2026-12-21, with 1 fF on every node and the drawn blocks extracted: 512 ones of 1023 clocks, a corrected estimate of 50.009% and a decimated word of 50.0004% of span, in 2545 s of ngspice analysis time while ten other runs shared the 8 cores.
 

@@ -40,7 +40,7 @@ In p1 (clk high) the positive sampling capacitor Cs holds vin against vcm, and t
 
 ## Using the modulator in your own deck
 
-Include circuits/*.spice (or the extracted netlists that `signoff extract` writes for the drawn blocks), instantiate `modulator` by its ports, and drive clk, reset and range from logic buffers. The kit's .spiceinit and `PDK=ihp-sg13g2` are needed outside signoff. Use the options of signoff/blocks.toml:
+Include circuits/*.spice (or the extracted netlists that `signoff extract` writes for the drawn blocks), instantiate `modulator` by its ports, and drive clk, reset and range from logic buffers. The kit's .spiceinit and `PDK=ihp-sg13g2` are needed outside signoff. Use the options of signoff/solver.toml:
 
     .option reltol=1e-4 chgtol=2e-15 method=gear noopiter cshunt=2e-15
 

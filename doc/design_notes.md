@@ -45,6 +45,7 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 - In the CI run of 2026-12-21, with 2 fF on every node, the startup run at ff_1p32V_m40C in the fast range stopped with "timestep too small" at 7.324 us, exactly where the clock source's 1 ns edge starts. The last accepted points, 24 ns apart, show every node moving smoothly (the OTA outputs still settling from the supply ramp at 0.86 V, the DDA's sense nodes, the summing nodes), and nothing kicked. Newton then failed at every step size down to 3e-20 s from an accepted point, so the trouble is in the first step after the source's breakpoint and not in a moving node. 1 fF or 3 fF on every node, reltol = 1e-4, chgtol = 1e-15, trapezoidal integration, trtol = 1 or a maximum step of 4 ns each ran the case through; xmu = 0.4 did not. With 1 fF the case read 0.34 mV. Every other transient of that CI run had no stop: 50 density conversions, 30 agreement conversions, 20 offset samples, the model's 20 step and 20 droop runs, the comparator staircases and the other nine start-up cases. The row stays on the pending list until a change removes the stop from the whole run and not from this case alone.
 - That start-up stop is a NaN, not a kicked node. With `set ngdebug`, ngspice reports the solution as NaN in the attempts after the clock source's breakpoint at 7.324 us (at vin, the first node that it checks), and the matrix dump after the stop holds NaN. As ngspice's source reads, its transient loop starts each retry from the last Newton iterate, and the OSDI models (the kit's PSP) take no predicted voltages, so once one iterate is NaN every smaller step fails as well, down to 3e-20 s. Paused at the breakpoint and resumed with the clock held low, or with its edge 5 ns later, the run went on; with a 0.5 or 2 ns edge, a 1.30 V swing, or the edge 0.1 or 0.5 ns later, it stopped at the same point. Each of these ran some cases through and left others stopped: a maximum step of tclk/80, 1 kOhm and 20 fF between the clock source and its first buffer, a 4x second clock buffer, a behavioural first clock buffer, and a reference current that cannot pull iref above the supply. To count stops rather than judge one case, six variants of the same case (the supply through 10 Ohm, with or without 1 pF, 100 Ohm, 4 fF on every node, tclk/80) were run at ff_1p32V_m40C in the fast range. At reltol = 5e-4 all six stopped: three 0.3 ns into a falling clock edge, one at a rising edge's breakpoint, one 0.4 ns into a rising edge and one during the supply ramp. The 1 pF variant stopped at the same instant with tclk/40 and tclk/80. At 2.5e-4 two stopped, and at 1e-4 one (100 Ohm, at 7.324 us); trtol = 2 at 5e-4 left the same two as 2.5e-4, and trtol = 1 did not run those two through. reltol = 1e-4 had also run the start-up stop, the step bench's stop and the crossing's stop through, so the configuration now converges Newton to reltol = 1e-4. Earlier runs had found the same 32 bits at 5e-4, 1e-4 and 2e-5 (see above). The start-up case cost 1.7 times the CPU of reltol = 5e-4 (426 to 448 s against 222 to 287 s for the runs of the same deck that finished at 5e-4).
 - The CI run on commit 860d0a7 of 2026-12-21, with reltol = 1e-4, had no stop in any transient and ended SIGNOFF PASS. A 128-clock conversion took 728 to 862 s of ngspice analysis time in the density bench and 562 to 682 s in the agreement bench, ten runs at once on 8 cores, about twice the 363 to 455 s of the run at reltol = 5e-4, and the whole of .ci/run took 126 minutes against 74. The figures moved little: the density counts were the same, the model SNR moved by up to 0.6 dB (worst 77.98 dB against 77.71 dB), agreement by up to 0.004% of span, and the start-up case that had stopped read 0.32 mV.
+- The KLU solver in place of Sparse 1.3 (`klu` in the solver options; the log then reads "Using KLU as Direct Linear Solver") ran one 128-clock conversion at tt_1p20V_27C in the fast range at 0.6 V in 521 s of ngspice analysis time, against 526 s for Sparse 1.3 with the two runs side by side on 2026-12-21, and gave the same bits and V_N within 1 uV. The matrix of the modulator is too small for the solver to matter: the time goes into the PSP device evaluations, about 107000 time points at 4.9 ms each. KLU also breaks .noise, so it is not used.
 - `make frame` ran one 1024-clock frame at tt_1p20V_27C in the fast range at 0.6 V (50% of span) on 2026-12-21, with 1 fF on every node and the drawn blocks extracted: 512 ones of 1023 clocks, a corrected estimate of 50.009% and a decimated word of 50.0004% of span, in 2545 s of ngspice analysis time while ten other runs shared the 8 cores.
 
 ## Drawn blocks
@@ -61,6 +62,12 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 
 - The model's SNR hardly moves with finite gain. At tt in the fast range, with the other parameters as fitted there, a leak of 1e-3 a clock (63 dB) cost 0.4 dB and 3e-3 (54 dB) cost 2.6 dB, because the straight-line fit takes out the gain error and what is left is a bowed error of a few microvolts. Only a leak of 5e-3 (49 dB) took it below 72 dB (68.5 dB). Output-cascode bias slips in the bias block (the vbcn diode 3 um long, 1 um long or 4.2 um wide, the vbcp diode 2 um long) left 57 to 64 dB of gain, so none of them could be the planted model fault. The planted fault is the vbcp diode drawn 40 um wide: 50.2 dB at zero output at ss_1p08V_85C in the fast range, whose model SNR then falls from 79.2 to 71.5 dB; in the CI run of 2026-12-21 it took three of the ten cases below 72 dB, the lowest 69.1 dB at ss_1p08V_m40C in the fast range.
 - The noiseless loop alone gives about 78 dB on the 100-input grid, not the 92 dB that the ideal model reads. Inputs at simple fractions of the span (3/4 of span is one) put the integrator exactly on the comparator threshold every few clocks, and floating-point rounding settles every tie the same way, so the ideal model hides a quantization error that any noise, even 1 nV a clock, exposes (-127 uV at 3/4 of span). The noise budget of 17.4 uV leaves this out. The pytest case that expected the noise-only closed form within 1.5 dB at 200 uV a clock misses by 6.2 dB and stays in as a listed miss.
+
+- The stretch SNR of 78 dB in the slow range was missed at ff_1p32V_m40C, 77.98 dB in the CI run on 860d0a7 (78.13 to 78.53 dB at the other four corners), with Cs of 200 fF and Ci of 600 fF. Of the 312 uV of white noise a clock fitted there, kT/C of both halves was 269 uV and the OTA's sampled noise 156 uV, most of it from the two folding sources (86 uV each), which sit in weak inversion in the slow range. With that corner's fitted gain and offset, the model read 81.16 dB at 1 nV a clock for each of five seeds, and 77.4 to 78.7 dB with the fitted noise over the same five seeds, so the row sat on the edge and the noise was what set it. Three runs of the snr bench at ff_1p32V_m40C in the slow range, on 2026-12-21, each fitting the model from its own transistor benches:
+  - Cs and Ci 1.5 times larger in the modulator and the loop benches, but not in the noise bench's sampling network: 80.31 dB. The white noise fell only to 307 uV; the new gain and offset had moved the loop's quantization pattern, which is worth no design credit.
+  - Cs and Ci 1.5 times larger everywhere, 300 fF and 900 fF: 81.28 dB, with 266 uV a clock.
+  - Cs and Ci doubled, 400 fF and 1200 fF: 82.22 dB, with 237 uV a clock.
+- Cs is now 300 fF and Ci three such units, 900 fF, which adds about 530 um2 of capacitor to each pixel. Each of these benches was then run once at the corner where its row had the least margin, on 2026-12-21: stability_dm 63.26 deg at ff_1p32V_m40C in the fast range (63.24 deg before), stability_cm 65.74 deg at tt_1p20V_27C in the slow range (64.28 deg), startup 5.76 mV at ff_1p08V_85C in the slow range (4.81 mV) and 1.86 mV in the fast range, and power 4.84 uW at tt_1p20V_27C in the fast range (unchanged). Doubling them would have doubled the charge that the OTA slews in p2 of the fast range, about 260 of the 470 ns at the plan's current, so it was not taken.
 
 ## Measurement
 

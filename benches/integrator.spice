@@ -15,23 +15,23 @@ Xota gp gn outp outn cmc vbn vbcn vbp vbcp vdd vss ota
 Xcmfb dp dn vcm cmc vbn vdd vss cmfb
 
 * positive half, signal side
-XCSP lp rp cap_cmim w=14.09u l=14.09u
+XCSP lp rp cap_cmim w=11.5u l=11.5u
 XT1P rp vcm p1 p1b vdd vss tgate
 XT2P rp sp p2 p2b vdd vss tgate
 XT3P lp vin p1 p1b vdd vss tgate
 XT4P lp vrefp p2 p2b vdd vss tgate
-XCIP sp outn cap_cmim w=24.44u l=24.44u
+XCIP sp outn cap_cmim w=19.95u l=19.95u
 XT5P sp outn rst rstb vdd vss tgate
 CPP sp vss 80f
 RDP sp outn 1g
 
 * negative half, left plate held at vcm
-XCSN ln rn cap_cmim w=14.09u l=14.09u
+XCSN ln rn cap_cmim w=11.5u l=11.5u
 XT1N rn vcm p1 p1b vdd vss tgate
 XT2N rn sn p2 p2b vdd vss tgate
 XT3N ln vcm p1 p1b vdd vss tgate
 XT4N ln vcm p2 p2b vdd vss tgate
-XCIN sn outp cap_cmim w=24.44u l=24.44u
+XCIN sn outp cap_cmim w=19.95u l=19.95u
 XT5N sn outp rst rstb vdd vss tgate
 CPN sn vss 80f
 RDN sn outp 1g

@@ -17,7 +17,7 @@ Rrefp vrefp_src vrefp 1k
 
 * sampling network in p1: vin and vcm onto Cs through their switches
 XSL vin ls vdd 0 vdd 0 tgate
-XCS ls rs cap_cmim w=14.09u l=14.09u
+XCS ls rs cap_cmim w=11.5u l=11.5u
 XSR rs vcm vdd 0 vdd 0 tgate
 
 * integrator held in p2, noise input in series with the positive OTA gate

@@ -16,10 +16,10 @@ Rcm vcmx vcm 1k
 * OTA, CMFB and the integrator load
 XO inp inn outp outn cmc vbn vbcn vbp vbcp vdd 0 ota
 XC outp outn vcm cmc vbn vdd 0 cmfb
-XCIP inp outn cap_cmim w=24.44u l=24.44u
-XCIN inn outp cap_cmim w=24.44u l=24.44u
-XCSP inp vcm cap_cmim w=14.09u l=14.09u
-XCSN inn vcm cap_cmim w=14.09u l=14.09u
+XCIP inp outn cap_cmim w=19.95u l=19.95u
+XCIN inn outp cap_cmim w=19.95u l=19.95u
+XCSP inp vcm cap_cmim w=11.5u l=11.5u
+XCSN inn vcm cap_cmim w=11.5u l=11.5u
 XCLP outp 0 cap_cmim w=9.95u l=9.95u
 XCLN outn 0 cap_cmim w=9.95u l=9.95u
 CCP outp 0 4f

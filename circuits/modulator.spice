@@ -18,25 +18,25 @@ Xrst rstb rst vdd vss inverter
 Xsinp vin lp p1d p1db vdd vss tgate
 Xsrpp vrefp lp selp selpb vdd vss tgate
 Xsrnp vrefn lp seln selnb vdd vss tgate
-* 300 fF: kT/C keeps the slow range's model SNR above 78 dB at every corner
-XCsp rp lp cap_cmim w=14.09u l=14.09u
+* 200 fF: kT/C of both halves at 85 C with the capacitor 10% low
+XCsp rp lp cap_cmim w=11.5u l=11.5u
 Xs1p rp vcm p1 p1b vdd vss tgate
 Xs2p rp sump p2 p2b vdd vss tgate
 * Ci as three units of Cs, so that g = Cs/Ci = 1/3 tracks
-XCip1 sump outn cap_cmim w=14.09u l=14.09u
-XCip2 sump outn cap_cmim w=14.09u l=14.09u
-XCip3 sump outn cap_cmim w=14.09u l=14.09u
+XCip1 sump outn cap_cmim w=11.5u l=11.5u
+XCip2 sump outn cap_cmim w=11.5u l=11.5u
+XCip3 sump outn cap_cmim w=11.5u l=11.5u
 Xrsp sump outn rst rstb vdd vss tgate
 
 * negative half: same network, left plate held at vcm in both phases
 Xs1dn vcm ln p1d p1db vdd vss tgate
 Xs2dn vcm ln p2d p2db vdd vss tgate
-XCsn rn ln cap_cmim w=14.09u l=14.09u
+XCsn rn ln cap_cmim w=11.5u l=11.5u
 Xs1n rn vcm p1 p1b vdd vss tgate
 Xs2n rn sumn p2 p2b vdd vss tgate
-XCin1 sumn outp cap_cmim w=14.09u l=14.09u
-XCin2 sumn outp cap_cmim w=14.09u l=14.09u
-XCin3 sumn outp cap_cmim w=14.09u l=14.09u
+XCin1 sumn outp cap_cmim w=11.5u l=11.5u
+XCin2 sumn outp cap_cmim w=11.5u l=11.5u
+XCin3 sumn outp cap_cmim w=11.5u l=11.5u
 Xrsn sumn outp rst rstb vdd vss tgate
 
 * 150 fF output loads damp the hold phase and reset

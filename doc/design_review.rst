@@ -21,8 +21,7 @@ show is listed here with its fix and with the test or run that covers it now.
        22 uV.
      - serious
      - Folding sources and sinks in strong inversion with long channels;
-       every OTA device in the budget; Cs of 200 fF, now 300 fF for the
-       stretch SNR (design notes).
+       every OTA device in the budget; Cs of 200 fF.
      - noise bench at 85 C in both ranges at every corner, with each device
        group's share printed
    * - 2

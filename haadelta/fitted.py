@@ -16,7 +16,7 @@ from .raw import RawFileError, read_raw
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("bias", "ota", "cmfb", "comparator", "clockgen", "dacsel", "tgate", "inverter")
 VREFP, VREFN = 0.8, 0.4
-CS, CI, CP = 300e-15, 900e-15, 80e-15
+CS, CI, CP = 200e-15, 600e-15, 80e-15
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
 

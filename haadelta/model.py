@@ -191,7 +191,7 @@ def bit_array(name, values, length=None):
     return result.astype(np.int64)
 
 
-def leak_from_gain(gain_db, cs=300e-15, ci=900e-15, cp=80e-15):
+def leak_from_gain(gain_db, cs=200e-15, ci=600e-15, cp=80e-15):
     """Return the fraction of V that the integrator loses each clock through the OTA's finite DC gain.
 
     leak = (ci + cs + cp) / (ci * A) with A = 10**(gain_db / 20).

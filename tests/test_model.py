@@ -248,8 +248,8 @@ def test_doubling_white_noise_costs_six_db():
 # fits to bench outputs
 
 def test_leak_from_gain():
-    assert leak_from_gain(60) == pytest.approx(1280e-15 / 900e-15 / 1000, rel=1e-12)
-    assert leak_from_gain(80, cp=0) == pytest.approx(1200 / 900 / 1e4, rel=1e-12)
+    assert leak_from_gain(60) == pytest.approx(880e-15 / 600e-15 / 1000, rel=1e-12)
+    assert leak_from_gain(80, cp=0) == pytest.approx(800 / 600 / 1e4, rel=1e-12)
     with pytest.raises(ValueError, match="too low to integrate"):
         leak_from_gain(0)
     with pytest.raises(ValueError, match="gain_db is missing"):

@@ -20,7 +20,7 @@ A range pin scales only the bias current. The slow range clocks at 64 kHz for 62
  iref, range ──► bias ──► vbn vbcn vbp vbcp (ota, cmfb)
 ```
 
-In p1 (clk high) the positive sampling capacitor Cs holds vin against vcm, and the comparator decides on the integrator output. In p2 the left plate of Cs moves to vrefp when the bit is 1 and to vrefn when it is 0, and its charge goes onto Ci. Cs is 300 fF and Ci is three such units, so g = Cs/Ci = 1/3. The negative half has the same network with its left plate held at vcm. A frame is 1024 clocks, and reset clears both Ci for its first clock. With V_N = outn - outp after N clocks, the input is
+In p1 (clk high) the positive sampling capacitor Cs holds vin against vcm, and the comparator decides on the integrator output. In p2 the left plate of Cs moves to vrefp when the bit is 1 and to vrefn when it is 0, and its charge goes onto Ci. Cs is 200 fF and Ci is three such units, so g = Cs/Ci = 1/3. The negative half has the same network with its left plate held at vcm. A frame is 1024 clocks, and reset clears both Ci for its first clock. With V_N = outn - outp after N clocks, the input is
 
     (vin - vrefn)/(vrefp - vrefn) = (ones + V_N / (g (vrefp - vrefn))) / N
 

@@ -18,7 +18,7 @@ haadelta is a pixel-level analog-to-digital converter for a stacked logarithmic 
  iref, range ──► bias ──► vbn vbcn vbp vbcp (ota, cmfb)
 ```
 
-In p1 (clk high) the sampling capacitor Cs (300 fF) holds vin against vcm and the comparator decides on the integrator output. In p2 the left plate of Cs moves to vrefp when the bit is 1 and to vrefn when it is 0, and its charge goes onto Ci (900 fF). The negative half has the same network with its left plate held at vcm. reset clears both Ci in the first clock of each frame. After N clocks the count of ones and the final integrator voltage V_N = outn - outp give the input:
+In p1 (clk high) the sampling capacitor Cs (200 fF) holds vin against vcm and the comparator decides on the integrator output. In p2 the left plate of Cs moves to vrefp when the bit is 1 and to vrefn when it is 0, and its charge goes onto Ci (600 fF). The negative half has the same network with its left plate held at vcm. reset clears both Ci in the first clock of each frame. After N clocks the count of ones and the final integrator voltage V_N = outn - outp give the input:
 
     (vin - vrefn)/(vrefp - vrefn) = (ones + V_N / (g (vrefp - vrefn))) / N,  g = Cs/Ci = 1/3
 

@@ -81,7 +81,9 @@ show is listed here with its fix and with the test or run that covers it now.
      - minor
      - Printed as a stretch row from the start.
      - snr_stretch, printed by the model's snr bench in the slow range:
-       77.7 to 78.7 dB, missed at both ff corners
+       77.98 to 78.53 dB in the CI run on 860d0a7, missed at
+       ff_1p32V_m40C; three attempts with larger Cs are in the design
+       notes
    * - 10
      - Reset did not fit the 1024-tap frame.
      - minor

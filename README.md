@@ -124,7 +124,7 @@ The second runs flow/run.sh, which takes rtl/ through the kit's stock OpenROAD f
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row of the specification in the last `signoff run` of signoff/haadelta.toml that `.ci/run` made in a fresh clone on 2026-12-21, over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. That run, on commit 860d0a7 with Newton converged to reltol = 1e-4, took 126 minutes on 8 cores (.ci/run whole; its CPU time was not measured) and ended SIGNOFF PASS.
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row of the specification in the last `signoff run` of signoff/haadelta.toml that `.ci/run` made in a fresh clone on 2026-12-21, over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. That run, on commit 4169947 with Newton converged to reltol = 1e-4, took 97 minutes on 8 cores and 12.0 hours of CPU time (.ci/run whole) and ended SIGNOFF PASS. Its netlists are those of commit 860d0a7, and its values.csv matches the CI run on 860d0a7 value for value.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -144,7 +144,7 @@ The datasheet (doc/datasheet.md) gives every figure with its minimum, typical an
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | met |
 | logic_setup, logic_hold, logic_route | at least 0 ns, 0 | 37.8 ns, 0.118 ns, 0 violations | | stock flow | met |
 
-The verdict is SIGNOFF PASS: all 18 rows of the locked limits are met in that run, and no transient stopped (50 density conversions, 30 agreement conversions, 20 offset samples, ten start-up cases and the model's block benches). The stretch row snr_stretch is printed and gates nothing; it is missed by 0.02 dB at ff_1p32V_m40C in the slow range and met at the other four corners. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow, 4.29 uW), the pixel's readout gate left out of the clock enable (logic_bench, 7 failed words), and the vbcp diode drawn 40 um wide in place of 0.4 um (snr, 69.3 dB at ss_1p08V_m40C in the fast range, three of ten cases below 72 dB). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS. The items still open are in signoff/pending, which `make test` prints first.
+The verdict is SIGNOFF PASS: all 18 rows of the locked limits are met in that run, and no transient stopped (50 density conversions, 30 agreement conversions, 20 offset samples, ten start-up cases and the model's block benches). The stretch row snr_stretch is printed and gates nothing; it is missed by 0.02 dB at ff_1p32V_m40C in the slow range and met at the other four corners, and the design notes give three attempts with larger capacitors and why none is kept. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow, 4.29 uW), the pixel's readout gate left out of the clock enable (logic_bench, 7 failed words), and the vbcp diode drawn 40 um wide in place of 0.4 um (snr, 69.3 dB at ss_1p08V_m40C in the fast range, three of ten cases below 72 dB). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS. The items still open are in signoff/pending, which `make test` prints first.
 
 ## Model
 

@@ -57,7 +57,7 @@ The benches drive vin through 100 kOhm and 20 fF, the references and vcm through
 
 ## Electrical characteristics
 
-Every figure below comes from the last `signoff run` of signoff/haadelta.toml that `.ci/run` made on 2026-12-21 in a fresh clone on commit 860d0a7, with Newton converged to reltol = 1e-4 (verdict SIGNOFF PASS), over the five corners tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C, in both ranges. Transistor figures simulate the OTA, the DDA and the comparator from their extracted layouts (C only), and the bias, switches, capacitors, clock generator and feedback select from their schematics with estimated wire loads. Typical is tt_1p20V_27C; minimum and maximum are taken over the ten corner and range cases.
+Every figure below comes from the last `signoff run` of signoff/haadelta.toml that `.ci/run` made on 2026-12-21 in a fresh clone on commit 4169947, with Newton converged to reltol = 1e-4 (verdict SIGNOFF PASS; the same values as the CI run on 860d0a7, whose netlists are the same), over the five corners tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C, in both ranges. Transistor figures simulate the OTA, the DDA and the comparator from their extracted layouts (C only), and the bias, switches, capacitors, clock generator and feedback select from their schematics with estimated wire loads. Typical is tt_1p20V_27C; minimum and maximum are taken over the ten corner and range cases.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -114,4 +114,4 @@ Each has zero DRC errors and an LVS match in its own configuration (signoff/ota.
 
 ## Not yet shown
 
-The 2 by 2 pixel tile around one shared coefficient generator is not built. A 128-clock transistor conversion takes 9 to 14 minutes of ngspice time when ten run at once on 8 cores (CI run on 860d0a7), against the 60 s that the plan aimed at.
+The 2 by 2 pixel tile around one shared coefficient generator is not built. A 128-clock transistor conversion takes 8 to 10 minutes of ngspice time when ten run at once on 8 cores (CI run on 4169947), against the 60 s that the plan aimed at. The stretch SNR of 78 dB in the slow range is missed at one corner; the design notes give the three attempts with larger capacitors and why none is kept.

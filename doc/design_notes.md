@@ -45,6 +45,7 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 - In the CI run of 2026-12-21, with 2 fF on every node, the startup run at ff_1p32V_m40C in the fast range stopped with "timestep too small" at 7.324 us, exactly where the clock source's 1 ns edge starts. The last accepted points, 24 ns apart, show every node moving smoothly (the OTA outputs still settling from the supply ramp at 0.86 V, the DDA's sense nodes, the summing nodes), and nothing kicked. Newton then failed at every step size down to 3e-20 s from an accepted point, so the trouble is in the first step after the source's breakpoint and not in a moving node. 1 fF or 3 fF on every node, reltol = 1e-4, chgtol = 1e-15, trapezoidal integration, trtol = 1 or a maximum step of 4 ns each ran the case through; xmu = 0.4 did not. With 1 fF the case read 0.34 mV. Every other transient of that CI run had no stop: 50 density conversions, 30 agreement conversions, 20 offset samples, the model's 20 step and 20 droop runs, the comparator staircases and the other nine start-up cases. The row stays on the pending list until a change removes the stop from the whole run and not from this case alone.
 - That start-up stop is a NaN, not a kicked node. With `set ngdebug`, ngspice reports the solution as NaN in the attempts after the clock source's breakpoint at 7.324 us (at vin, the first node that it checks), and the matrix dump after the stop holds NaN. As ngspice's source reads, its transient loop starts each retry from the last Newton iterate, and the OSDI models (the kit's PSP) take no predicted voltages, so once one iterate is NaN every smaller step fails as well, down to 3e-20 s. Paused at the breakpoint and resumed with the clock held low, or with its edge 5 ns later, the run went on; with a 0.5 or 2 ns edge, a 1.30 V swing, or the edge 0.1 or 0.5 ns later, it stopped at the same point. Each of these ran some cases through and left others stopped: a maximum step of tclk/80, 1 kOhm and 20 fF between the clock source and its first buffer, a 4x second clock buffer, a behavioural first clock buffer, and a reference current that cannot pull iref above the supply. To count stops rather than judge one case, six variants of the same case (the supply through 10 Ohm, with or without 1 pF, 100 Ohm, 4 fF on every node, tclk/80) were run at ff_1p32V_m40C in the fast range. At reltol = 5e-4 all six stopped: three 0.3 ns into a falling clock edge, one at a rising edge's breakpoint, one 0.4 ns into a rising edge and one during the supply ramp. The 1 pF variant stopped at the same instant with tclk/40 and tclk/80. At 2.5e-4 two stopped, and at 1e-4 one (100 Ohm, at 7.324 us); trtol = 2 at 5e-4 left the same two as 2.5e-4, and trtol = 1 did not run those two through. reltol = 1e-4 had also run the start-up stop, the step bench's stop and the crossing's stop through, so the configuration now converges Newton to reltol = 1e-4. Earlier runs had found the same 32 bits at 5e-4, 1e-4 and 2e-5 (see above). The start-up case cost 1.7 times the CPU of reltol = 5e-4 (426 to 448 s against 222 to 287 s for the runs of the same deck that finished at 5e-4).
 - The CI run on commit 860d0a7 of 2026-12-21, with reltol = 1e-4, had no stop in any transient and ended SIGNOFF PASS. A 128-clock conversion took 728 to 862 s of ngspice analysis time in the density bench and 562 to 682 s in the agreement bench, ten runs at once on 8 cores, about twice the 363 to 455 s of the run at reltol = 5e-4, and the whole of .ci/run took 126 minutes against 74. The figures moved little: the density counts were the same, the model SNR moved by up to 0.6 dB (worst 77.98 dB against 77.71 dB), agreement by up to 0.004% of span, and the start-up case that had stopped read 0.32 mV.
+- The CI run on commit 4169947 of 2026-12-21, on the same netlists, gave the same values as the run on 860d0a7, had no stop, and took 97 minutes and 12.0 hours of CPU time. A 128-clock conversion took 508 to 603 s of ngspice analysis time in the density bench and 471 to 582 s in the agreement bench, ten runs at once on 8 cores.
 - The KLU solver in place of Sparse 1.3 (`klu` in the solver options; the log then reads "Using KLU as Direct Linear Solver") ran one 128-clock conversion at tt_1p20V_27C in the fast range at 0.6 V in 521 s of ngspice analysis time, against 526 s for Sparse 1.3 with the two runs side by side on 2026-12-21, and gave the same bits and V_N within 1 uV. The matrix of the modulator is too small for the solver to matter: the time goes into the PSP device evaluations, about 107000 time points at 4.9 ms each. KLU also breaks .noise, so it is not used.
 - `make frame` ran one 1024-clock frame at tt_1p20V_27C in the fast range at 0.6 V (50% of span) on 2026-12-21, with reltol = 5e-4, 1 fF on every node and the drawn blocks extracted: 512 ones of 1023 clocks, a corrected estimate of 50.009% and a decimated word of 50.0004% of span, in 2545 s of ngspice analysis time while ten other runs shared the 8 cores.
 
@@ -62,14 +63,15 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 
 - The model's SNR hardly moves with finite gain. At tt in the fast range, with the other parameters as fitted there, a leak of 1e-3 a clock (63 dB) cost 0.4 dB and 3e-3 (54 dB) cost 2.6 dB, because the straight-line fit takes out the gain error and what is left is a bowed error of a few microvolts. Only a leak of 5e-3 (49 dB) took it below 72 dB (68.5 dB). Output-cascode bias slips in the bias block (the vbcn diode 3 um long, 1 um long or 4.2 um wide, the vbcp diode 2 um long) left 57 to 64 dB of gain, so none of them could be the planted model fault. The planted fault is the vbcp diode drawn 40 um wide: 50.2 dB at zero output at ss_1p08V_85C in the fast range, whose model SNR then falls from 79.2 to 71.5 dB; in the CI run of 2026-12-21 it took three of the ten cases below 72 dB, the lowest 69.1 dB at ss_1p08V_m40C in the fast range.
 - The noiseless loop alone gives about 78 dB on the 100-input grid, not the 92 dB that the ideal model reads. Inputs at simple fractions of the span (3/4 of span is one) put the integrator exactly on the comparator threshold every few clocks, and floating-point rounding settles every tie the same way, so the ideal model hides a quantization error that any noise, even 1 nV a clock, exposes (-127 uV at 3/4 of span). The noise budget of 17.4 uV leaves this out. The pytest case that expected the noise-only closed form within 1.5 dB at 200 uV a clock misses by 6.2 dB and stays in as a listed miss.
-
-- The stretch SNR of 78 dB in the slow range is missed at ff_1p32V_m40C, 77.98 dB in the CI run on 860d0a7 (78.13 to 78.53 dB at the other four corners). Of the 312 uV of white noise a clock fitted there, kT/C of both halves is 269 uV and the OTA's sampled noise 156 uV, most of it from the two folding sources (86 uV each), which sit in weak inversion in the slow range. With that corner's fitted gain and offset, the model reads 81.16 dB at 1 nV a clock for each of five seeds, and 77.4 to 78.7 dB with the fitted noise over the same five seeds. Three runs of the snr bench at ff_1p32V_m40C in the slow range, on 2026-12-21, each fitting the model from its own transistor benches:
-  - Cs and Ci 1.5 times larger in the modulator and the loop benches, but not in the noise bench's sampling network: 80.31 dB. The white noise fell only to 307 uV; the new gain and offset had moved the loop's quantization pattern, which is worth no design credit.
-  - Cs and Ci 1.5 times larger everywhere, 300 fF and 900 fF: 81.28 dB, with 266 uV a clock.
+- The stretch SNR of 78 dB in the slow range is missed at ff_1p32V_m40C, 77.98 dB in the CI run on 860d0a7 (78.13 to 78.53 dB at the other four corners). Of the 312 uV of white noise a clock fitted there, kT/C of both halves is 269 uV and the OTA's sampled noise 156 uV, most of it from the two folding sources (86 uV each), which sit in weak inversion in the slow range. With that corner's fitted gain and offset, the model reads 81.16 dB at 1 nV a clock for each of five seeds, and 77.4 to 78.7 dB with the fitted noise over the same five seeds. Three attempts with larger capacitors were recorded on 2026-12-21, the first two as runs of the snr bench at ff_1p32V_m40C in the slow range, each fitting the model from its own transistor benches:
+  - Cs and Ci 1.5 times larger, 300 fF and 900 fF: 81.28 dB, with 266 uV a clock.
   - Cs and Ci doubled, 400 fF and 1200 fF: 82.22 dB, with 237 uV a clock.
-- Cs of 300 fF then went through the whole CI run on 96bced5, which ended SIGNOFF PASS with the stretch met at all five corners (lowest 78.33 dB at ff_1p08V_85C), the noise row at 16.5 uV and no stopped transient. It is not kept, because the transistors lost linearity that the model does not see. The agreement row rose from 0.036% to 0.204% of span. At 10% of span the transistors' corrected estimate read 9.80% at tt_1p20V_27C in the slow range and at ff_1p32V_m40C in the fast range, against 10.02 and 10.03% with 200 fF. At tt_1p20V_27C in the slow range, every step towards vrefp at 10% of span (V from about +10 to -120 mV) ended 8 to 12 mV beyond its target and came back by about 9 mV in the next clock, a net -2 mV a step, while the steps at 50 and 90% of span stayed within 1 mV of the fitted line. At ss_1p08V_m40C in the fast range, 27 steps at 10% of span were off by up to 19 mV, and the step bench's fit itself moved (gain 0.340, offset -0.78 mV), so the model read 49.80% at 50% of span. With 200 fF, every step of the agreement runs at these corners, at ff_1p32V_m40C in the fast range and at ff_1p08V_85C in the slow range was within 0.5 mV. That step moves 108 fC with 300 fF against 72 fC, and the OTA's output branch (300 nA in the fast range, a sixteenth of it in the slow range) slews it for about 360 of the 470 ns of p2 (5.8 of 7.5 us). The model's step bench converts at 30% of span, where the step is smaller, so the model SNR is blind to this error. Cs stays 200 fF. A larger Cs needs a larger output-branch current in both ranges, and doubling Cs would take about 480 of the 470 ns at the same current.
+  - Cs of 300 fF through the whole CI run on 96bced5 (below).
+- A run that scaled Cs and Ci by 1.5 in the modulator and the loop benches but left the noise bench's sampling network at 200 fF read 80.31 dB at the same corner, although its white noise fell only to 307 uV: the new gain and offset had moved the loop's quantization pattern, not the noise.
+- The CI run on 96bced5, with Cs of 300 fF, ended SIGNOFF PASS in 109 minutes, with the stretch met at all five corners (lowest 78.33 dB at ff_1p08V_85C), the noise row at 16.5 uV and no stopped transient. It is not kept, because the transistors lost linearity that the model does not see. The agreement row rose from 0.036% to 0.204% of span. At 10% of span the transistors' corrected estimate read 9.80% at tt_1p20V_27C in the slow range and at ff_1p32V_m40C in the fast range, against 10.02 and 10.03% with 200 fF. At tt_1p20V_27C in the slow range, every step towards vrefp at 10% of span (V from about +10 to -120 mV) ended 8 to 12 mV beyond its target and came back by about 9 mV in the next clock, a net -2 mV a step, while the steps at 50 and 90% of span stayed within 1 mV of the fitted line. At ss_1p08V_m40C in the fast range, 27 steps at 10% of span were off by up to 19 mV, and the step bench's fit itself moved (gain 0.340, offset -0.78 mV), so the model read 49.80% at 50% of span. With 200 fF, every step of the agreement runs at these corners, at ff_1p32V_m40C in the fast range and at ff_1p08V_85C in the slow range was within 0.5 mV. That step moves 108 fC with 300 fF against 72 fC, and the OTA's output branch (300 nA in the fast range, a sixteenth of it in the slow range) slews it for about 360 of the 470 ns of p2 (5.8 of 7.5 us). The model's step bench converts at 30% of span, where the step is smaller, so the model SNR is blind to this error. Cs stays 200 fF. A larger Cs needs a larger output-branch current in both ranges, and doubling Cs would take about 480 of the 470 ns at the same current.
 - The figure that a run prints comes from one noise seed, and 100 inputs leave it a scatter of about a dB. The model was run again with seeds 1 to 8 on the parameters that the CI runs on 860d0a7 and 96bced5 fitted in the slow range. With 200 fF the corners' means were 77.3 to 78.1 dB (lowest seed 76.0 dB at ff_1p08V_85C). With 300 fF they were 77.7 dB at tt_1p20V_27C, 77.9 dB at ff_1p08V_85C and 78.9 to 80.9 dB at the other three (lowest seed 76.7 dB at tt_1p20V_27C). The stretch that the run on 96bced5 met with seed 1 was therefore within that scatter, not a margin.
-- The loop's own quantization error sets most of the rest. With the gain and offset that the run on 96bced5 fitted at tt_1p20V_27C in the slow range, and 1 nV a clock, the model reads 79.2 dB, about 13 uV on the 100-input grid; which inputs fall near a tie moves with the gain and offset of each corner (81.2 dB at ff_1p32V_m40C with 200 fF). In that run the .noise bench gave 239 uV a clock of kT/C and 158 uV of sampled OTA noise there. With kT/C taken out altogether, as if Cs were infinite, the model still read 78.0 to 79.2 dB over the eight seeds (mean 78.7 dB). A stretch met at every seed therefore needs less OTA noise in the slow range as well as a larger Cs, and a larger Cs needs more output-branch current in both ranges (above). No further attempt was made.
+- The loop's own quantization error sets most of the rest. With the gain and offset that the run on 96bced5 fitted at tt_1p20V_27C in the slow range, and 1 nV a clock, the model reads 79.2 dB, about 13 uV on the 100-input grid; which inputs fall near a tie moves with the gain and offset of each corner (81.2 dB at ff_1p32V_m40C with 200 fF). In that run the .noise bench gave 239 uV a clock of kT/C and 158 uV of sampled OTA noise there. With the white noise cut to 168 uV a clock, about the OTA's share alone, as if Cs were infinite, the model still read 78.0 to 79.2 dB over the eight seeds (mean 78.7 dB). A stretch met at every seed therefore needs less OTA noise in the slow range as well as a larger Cs, and a larger Cs needs more output-branch current in both ranges (above). No further attempt was made.
+
 ## Measurement
 
 - The datasheet plot script stopped on the CI run's values.csv, because it took every row and the offset row holds two values at one place (mean less and plus 3 sigma). It now reads only the power rows, the only ones it plots from that file.

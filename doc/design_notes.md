@@ -68,7 +68,7 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
   - Cs and Ci doubled, 400 fF and 1200 fF: 82.22 dB, with 237 uV a clock.
   - Cs of 300 fF through the whole CI run on 96bced5 (below).
 - A run that scaled Cs and Ci by 1.5 in the modulator and the loop benches but left the noise bench's sampling network at 200 fF read 80.31 dB at the same corner, although its white noise fell only to 307 uV: the new gain and offset had moved the loop's quantization pattern, not the noise.
-- The CI run on 96bced5, with Cs of 300 fF, ended SIGNOFF PASS in 109 minutes, with the stretch met at all five corners (lowest 78.33 dB at ff_1p08V_85C), the noise row at 16.5 uV and no stopped transient. It is not kept, because the transistors lost linearity that the model does not see. The agreement row rose from 0.036% to 0.204% of span. At 10% of span the transistors' corrected estimate read 9.80% at tt_1p20V_27C in the slow range and at ff_1p32V_m40C in the fast range, against 10.02 and 10.03% with 200 fF. At tt_1p20V_27C in the slow range, every step towards vrefp at 10% of span (V from about +10 to -120 mV) ended 8 to 12 mV beyond its target and came back by about 9 mV in the next clock, a net -2 mV a step, while the steps at 50 and 90% of span stayed within 1 mV of the fitted line. At ss_1p08V_m40C in the fast range, 27 steps at 10% of span were off by up to 19 mV, and the step bench's fit itself moved (gain 0.340, offset -0.78 mV), so the model read 49.80% at 50% of span. With 200 fF, every step of the agreement runs at these corners, at ff_1p32V_m40C in the fast range and at ff_1p08V_85C in the slow range was within 0.5 mV. That step moves 108 fC with 300 fF against 72 fC, and the OTA's output branch (300 nA in the fast range, a sixteenth of it in the slow range) slews it for about 360 of the 470 ns of p2 (5.8 of 7.5 us). The model's step bench converts at 30% of span, where the step is smaller, so the model SNR is blind to this error. Cs stays 200 fF. A larger Cs needs a larger output-branch current in both ranges, and doubling Cs would take about 480 of the 470 ns at the same current.
+- The CI run on 96bced5, with Cs of 300 fF, ended SIGNOFF PASS in 109 minutes, with the stretch met at all five corners (lowest 78.33 dB at ff_1p08V_85C), the noise row at 16.5 uV and no stopped transient. It is not kept, because the transistors lost linearity that the model does not see. The agreement row rose from 0.036% to 0.204% of span. At 10% of span the transistors' corrected estimate read 9.80% at tt_1p20V_27C in the slow range and at ff_1p32V_m40C in the fast range, against 10.02 and 10.03% with 200 fF. At tt_1p20V_27C in the slow range, every step towards vrefp at 10% of span (V from about +10 to -120 mV) ended 8 to 12 mV beyond its target and came back by about 9 mV in the next clock, a net -2 mV a step, while the steps at 50 and 90% of span stayed within 1 mV of the fitted line. At ss_1p08V_m40C in the fast range, 27 steps at 10% of span were off by up to 19 mV, and the step bench's fit itself moved (gain 0.340, offset -0.78 mV), so the model read 49.80% at 50% of span. With 200 fF, every step of the agreement runs at these corners, at ff_1p32V_m40C in the fast range and at ff_1p08V_85C in the slow range was within 0.5 mV. That step moves 108 fC with 300 fF against 72 fC; at the output branch's current (300 nA in the fast range, a sixteenth of it in the slow range) that charge takes about 360 of the 470 ns of p2 (5.8 of 7.5 us) to slew, by charge over current, not from a simulated slew time. The model's step bench converts at 30% of span, where the step is smaller, so the model SNR is blind to this error. Cs stays 200 fF. A larger Cs needs a larger output-branch current in both ranges, and doubling Cs would take about 480 of the 470 ns at the same current.
 - The figure that a run prints comes from one noise seed, and 100 inputs leave it a scatter of about a dB. The model was run again with seeds 1 to 8 on the parameters that the CI runs on 860d0a7 and 96bced5 fitted in the slow range. With 200 fF the corners' means were 77.3 to 78.1 dB (lowest seed 76.0 dB at ff_1p08V_85C). With 300 fF they were 77.7 dB at tt_1p20V_27C, 77.9 dB at ff_1p08V_85C and 78.9 to 80.9 dB at the other three (lowest seed 76.7 dB at tt_1p20V_27C). The stretch that the run on 96bced5 met with seed 1 was therefore within that scatter, not a margin.
 - The loop's own quantization error sets most of the rest. With the gain and offset that the run on 96bced5 fitted at tt_1p20V_27C in the slow range, and 1 nV a clock, the model reads 79.2 dB, about 13 uV on the 100-input grid; which inputs fall near a tie moves with the gain and offset of each corner (81.2 dB at ff_1p32V_m40C with 200 fF). In that run the .noise bench gave 239 uV a clock of kT/C and 158 uV of sampled OTA noise there. With the white noise cut to 168 uV a clock, about the OTA's share alone, as if Cs were infinite, the model still read 78.0 to 79.2 dB over the eight seeds (mean 78.7 dB). A stretch met at every seed therefore needs less OTA noise in the slow range as well as a larger Cs, and a larger Cs needs more output-branch current in both ranges (above). No further attempt was made.
 

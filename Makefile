@@ -6,8 +6,8 @@ CONFIG := signoff/haadelta.toml
 CORNER ?= tt_1p20V_27C
 RANGE ?= 1
 VIN ?= 0.6
-# run ten simulations at once even on fewer cores, so that the ten density runs share one wave
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 10 ] && echo $$n || echo 10)
+# one simulation a core that this process may use
+JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -6,5 +6,3 @@ Iref vdd iref 100n
 Xmod vin vrefp vrefn vcm iref range clk reset bit vdd 0 modulator
 Cbit bit 0 5f
 
-* start the bit latch in a defined state, as no noise resolves it in the operating point
-.ic v(bit)=0

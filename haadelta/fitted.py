@@ -9,12 +9,12 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .bitstream import MeasureError, load, read_conversion, signal
+from .bitstream import MeasureError, load, read_conversion, signal, worst_error
 from .noise import NoiseError, ota_devices, read_spectra, sampled_ktc
 from .raw import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("bias", "ota", "cmfb", "comparator", "clockgen", "dacsel", "tgate", "inverter")
+CELLS = ("bias", "ota", "cmfb", "comparator", "clockgen", "dacsel", "tgate", "inverter", "nor2")
 VREFP, VREFN = 0.8, 0.4
 CS, CI, CP = 200e-15, 600e-15, 80e-15
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
@@ -154,12 +154,26 @@ def fit(directory, with_noise):
 
 # Commands
 
-def agreement(directory):
-    parameters = fit(directory, with_noise=False)
-    folder, _ = simulate("conversions", "benches/agreement.sp", directory)
-    worst = []
+def density(directory):
+    """Convert the five inputs on transistors, then judge the model fitted at this corner on 10, 50 and 90%."""
+    folder, _ = simulate("conversions", "benches/density.sp", directory)
+    conversions = []
     for path in sorted(folder.glob("input_*.raw")):
         conversion = load(path, 128)
+        conversions.append(conversion)
+        print(f"input {100 * conversion.ideal:.1f}%: {conversion.ones} ones of 128, "
+              f"error {conversion.error_pct:+.2f}% of span", flush=True)
+    if len(conversions) != 5:
+        raise BenchError(f"{folder}: {len(conversions)} conversions, not 5")
+    print(f"error_pct = {worst_error([(c.ideal, c.error_pct) for c in conversions]):.4f}")
+    print(f"span_error_pct = {max(abs(c.error_pct) for c in conversions):.4f}")
+
+    # model against the transistors at 10, 50 and 90% of span
+    parameters = fit(directory, with_noise=False)
+    worst = []
+    for conversion in conversions:
+        if min(abs(conversion.ideal - target) for target in (0.1, 0.5, 0.9)) > 0.005:
+            continue
         result = model.convert(conversion.vin, conversion.vrefp, conversion.vrefn, parameters, clocks=128)
         difference = 100 * (result.estimate() - conversion.estimate())
         worst.append(abs(difference))
@@ -167,9 +181,9 @@ def agreement(directory):
               f"{100 * conversion.estimate():.4f}%; model {int(np.sum(result.bits))} ones, estimate "
               f"{100 * result.estimate():.4f}%; difference {difference:+.4f}% of span", flush=True)
     if len(worst) != 3:
-        raise BenchError(f"{folder}: {len(worst)} conversions, not 3")
+        raise BenchError(f"{folder}: {len(worst)} conversions at 10, 50 and 90% of span, not 3")
     print("agreement from the model against the transistors")
-    print(f"error_pct = {max(worst):.4f}")
+    print(f"agreement_pct = {max(worst):.4f}")
 
 
 def snr(directory):
@@ -182,12 +196,12 @@ def snr(directory):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m haadelta.fitted",
                                      description="Fit the model from block benches at one corner and judge it.")
-    parser.add_argument("bench", choices=("agreement", "snr"))
+    parser.add_argument("bench", choices=("density", "snr"))
     options = parser.parse_args(arguments)
     try:
         directory = Path(environment("SIGNOFF_DIR"))
-        if options.bench == "agreement":
-            agreement(directory)
+        if options.bench == "density":
+            density(directory)
         else:
             snr(directory)
     except (BenchError, MeasureError, RawFileError, NoiseError, ValueError, OSError) as error:

@@ -1,4 +1,4 @@
-* cost: one DC input through the whole modulator, 18 clocks, for the solver's work per clock
+* cost: one DC input through the whole modulator, 17 clocks after reset, for the solver's work per clock
 
 .include $ROOT/benches/sources.spice
 .include $ROOT/benches/clock.spice

@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := ota cmfb comparator
 CONFIGS := ota cmfb comparator haadelta
 
-.PHONY: setup convert frame test pending pytest signoff bench layout mismatch crossings plots clean
+.PHONY: setup convert frame test pending pytest signoff bench layout mismatch crossings drivers plots clean
 
 setup: $(VENV)/.done
 
@@ -60,6 +60,21 @@ mismatch: setup layout
 crossings: setup layout
 	signoff sim benches/crossings.toml bias_check --schematic -j 2 --out build/crossings/bias
 	signoff sim benches/crossings.toml tgate_check clockgen_check comparator_check ota_gain --at range=0,1 -j 2 --out build/crossings/blocks
+
+# Convert four inputs with user-style clock drivers, outside CI; doc/design_notes.md records the results
+DRIVER_INPUTS := vin=0.4292,0.5245,0.6764,0.7708
+DRIVER_CASES := ff_1p08V_85C:0 ss_1p08V_m40C:0 ss_1p08V_m40C:1
+drivers: setup layout
+	for case in $(DRIVER_CASES); do corner=$${case%:*}; range=$${case#*:}; \
+	  signoff sim $(CONFIG) convert --corner $$corner --at range=$$range --at $(DRIVER_INPUTS) -j $(JOBS) \
+	    --out build/drivers/$$corner/$$range/buffers; \
+	  for drive in 100:1e-9 300:2e-9 1000:5e-9; do \
+	    signoff sim $(CONFIG) clock_edges --corner $$corner --at range=$$range --at $(DRIVER_INPUTS) \
+	      --at rclk=$${drive%:*} --at tedge=$${drive#*:} -j $(JOBS) --out build/drivers/$$corner/$$range/r$${drive%:*}; \
+	  done; \
+	done
+	grep -H -E "^(estimate_pct|hold_mv|step_mv) =" build/drivers/*/*/*/spec/*/*/post.log
+	! grep -l -i "timestep too small" build/drivers/*/*/*/spec/*/*/run.log
 
 # Draw the datasheet plots from a signoff run's folder: make plots RUN=build/signoff/haadelta
 RUN ?= build/signoff/haadelta

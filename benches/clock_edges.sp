@@ -1,10 +1,10 @@
-* clock_edges: one DC input with the clock pin driven at a given edge time
+* clock_edges: one DC input with the clock pin driven from a source, as a user's deck may
 
 .include $ROOT/benches/sources.spice
 
-* drive clk straight from a source with edges of tedge, through 100 Ohm into the tile line
+* drive clk straight from a source with edges of tedge, through rclk into the tile line
 Vclk clk_src 0 PULSE(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-Rclk clk_src clk 100
+Rclk clk_src clk {rclk}
 Cclk clk 0 40f
 
 .include $ROOT/benches/conversion.spice

@@ -24,7 +24,8 @@ class MeasureError(ValueError):
 class Conversion:
     """Bits of clocks 1..N, the final integrator voltage V_N and the bench inputs.
 
-    voltages holds V_0..V_N where the measurement read them, and is empty for a model's conversion.
+    voltages holds V_0..V_N where the measurement read them, and holds holds the change of V across the p1
+    of clocks 1..N; both are empty for a model's conversion.
     """
 
     bits: np.ndarray
@@ -35,6 +36,7 @@ class Conversion:
     period: float = float("nan")
     supply: float = float("nan")
     voltages: tuple = ()
+    holds: tuple = ()
 
     @property
     def clocks(self):
@@ -65,6 +67,32 @@ class Conversion:
 
     def offset_mv(self, gain=1 / 3):
         return 1000 * (self.estimate(gain) - self.ideal) * self.span
+
+    def departures(self, gain=1 / 3):
+        """Return each p2 step V_k - V_(k-1) less the step g (vin - vref) that its bit asks for."""
+        if len(self.voltages) != self.clocks + 1:
+            raise MeasureError("the conversion holds no integrator voltages")
+        references = np.where(self.bits == 1, self.vrefp, self.vrefn)
+        return np.diff(self.voltages) - gain * (self.vin - references)
+
+
+def loop_report(conversions, gain=1 / 3):
+    """Print the largest p1 hold and p2 step departure of the conversions, in mV, and the clocks where they fell."""
+    holds, steps = [], []
+    for conversion in conversions:
+        if len(conversion.holds) != conversion.clocks:
+            raise MeasureError("a conversion holds no p1 changes")
+        hold = np.abs(conversion.holds)
+        step = np.abs(conversion.departures(gain))
+        holds.append((hold.max(), int(hold.argmax()) + 1, conversion.ideal))
+        steps.append((step.max(), int(step.argmax()) + 1, conversion.ideal))
+    hold, hold_clock, hold_input = max(holds)
+    step, step_clock, step_input = max(steps)
+    print(f"largest change across a p1: {1e3 * hold:.4f} mV in clock {hold_clock} at {100 * hold_input:.1f}% of span")
+    print(f"largest p2 step off its bit's step: {1e3 * step:.4f} mV in clock {step_clock} "
+          f"at {100 * step_input:.1f}% of span")
+    print(f"hold_mv = {1e3 * hold:.4f}")
+    print(f"step_mv = {1e3 * step:.4f}")
 
 
 def load(path, clocks=128, plot=None):
@@ -191,10 +219,21 @@ def read_conversion(vectors, clocks=128):
         voltages.append(float(np.interp(near[-1], time, outn) - np.interp(near[-1], time, outp)))
     final = voltages[-1]
 
+    # read V at the shoulder of each falling edge, where p1 still holds
+    shoulders = crossings(time, clk, (1 - FOOT) * supply, -1)
+    holds = []
+    for k in range(clocks):
+        near = shoulders[(shoulders > edges[k]) & (shoulders < edges[k + 1])]
+        if len(near) != 1:
+            raise MeasureError(f"clock {k + 1} has {len(near)} falling edges at {1 - FOOT:g} of the supply")
+        held = float(np.interp(near[0], time, outn) - np.interp(near[0], time, outp))
+        holds.append(held - voltages[k])
+
     inputs = [average(time, values, edges[0], edges[-1]) for values in (vin, vrefp, vrefn)]
     if inputs[1] <= inputs[2]:
         raise MeasureError(f"vrefp {inputs[1]:.4f} V is not above vrefn {inputs[2]:.4f} V")
-    return Conversion(bits, final, *inputs, period=period, supply=supply, voltages=tuple(voltages))
+    return Conversion(bits, final, *inputs, period=period, supply=supply, voltages=tuple(voltages),
+                      holds=tuple(holds))
 
 
 def worst_error(results, targets=(0.1, 0.5, 0.9), tolerance=0.005):

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from haadelta import Conversion, MeasureError, load, read_conversion, read_raw, worst_error
+from haadelta.bitstream import loop_report
 
 CASES = Path(__file__).parent / "cases"
 FAST = 1 / 1.024e6
@@ -34,6 +35,30 @@ def test_offset_at_slow_clock():
     assert conversion.supply == pytest.approx(1.08)
     assert conversion.ones == 4
     assert conversion.offset_mv() == pytest.approx(5.0, abs=1e-9)
+
+
+def test_ideal_loop_holds_and_steps_exactly():
+    conversion = load(CASES / "density/input_50.raw", clocks=8)
+    assert np.max(np.abs(conversion.holds)) < 1e-9
+    assert np.max(np.abs(conversion.departures())) < 1e-9
+
+
+def test_wrong_clock_shows_in_hold_and_step(capsys):
+    # the deck moves the integrator by 20 mV in the p1 of clock 4, as a flipped bit latch did
+    conversion = load(CASES / "glitch/input_60.raw", clocks=8)
+    assert np.flatnonzero(np.abs(conversion.holds) > 1e-6).tolist() == [3]
+    assert conversion.holds[3] == pytest.approx(0.02, abs=1e-9)
+    assert np.flatnonzero(np.abs(conversion.departures()) > 1e-6).tolist() == [3]
+    loop_report([load(CASES / "density/input_50.raw", clocks=8), conversion])
+    printed = capsys.readouterr().out
+    assert "hold_mv = 20.0000" in printed and "step_mv = 20.0000" in printed
+    assert "in clock 4 at 60.0% of span" in printed
+
+
+def test_departures_need_voltages():
+    conversion = Conversion(np.array([0, 1]), 0.0, 0.6, 0.8, 0.4)
+    with pytest.raises(MeasureError, match="no integrator voltages"):
+        conversion.departures()
 
 
 def test_plain_vector_names():

@@ -1,5 +1,6 @@
 """Synthetic modulator test cases"""
 import subprocess
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -28,9 +29,18 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time!r} {value!r}" for time, value in points) + ")"
 
 
-def deck(name, vin, period, clocks, supply, offset, ascii=False):
-    """Write one deck whose run holds a reset clock, clocks 1..N and a quarter clock more."""
+def deck(name, vin, period, clocks, supply, offset, ascii=False, glitch=None):
+    """Write one deck whose run holds a reset clock, clocks 1..N and a quarter clock more.
+
+    glitch = (k, volts) moves the integrator by volts in the middle of the p1 of clock k, as a wrong clock
+    would, and every later voltage with it.
+    """
     bits, voltages = modulate(vin, clocks, offset)
+    moves = {}
+    if glitch:
+        clock, volts = glitch
+        moves[clock] = volts
+        voltages = voltages[:clock] + [value + volts for value in voltages[clock:]]
 
     # change the bit just after the rising edge, in clock N+1 too
     final_bit = 1 if voltages[-1] > 0 else 0
@@ -44,8 +54,12 @@ def deck(name, vin, period, clocks, supply, offset, ascii=False):
     # integrate in the low half, and kick the integrator after clock N
     integrator = [(0.0, 0.0)]
     for k in range(1, clocks + 1):
+        held = voltages[k - 1] + moves.get(k, 0.0)
+        if k in moves:
+            middle = k * period + period / 4
+            integrator += [(middle, voltages[k - 1]), (middle + EDGE, held)]
         start = k * period + period / 2 + EDGE
-        integrator += [(start, voltages[k - 1]), (start + EDGE, voltages[k])]
+        integrator += [(start, held), (start + EDGE, voltages[k])]
     end = (clocks + 1) * period
     integrator += [(end + EDGE, voltages[-1]), (end + 2 * EDGE, voltages[-1] + KICK)]
     outp = [(time, VCM - value / 2) for time, value in integrator]
@@ -91,8 +105,12 @@ if __name__ == "__main__":
     cases = [(f"density/input_{percent}", round(VREFN + fraction * (VREFP - VREFN), 6), fast, 8, 1.2, 0.0, False)
              for percent, fraction in ((10, 0.1), (20, 0.202), (50, 0.5), (90, 0.904))]
     cases += [("offset/offset", 0.6, 1 / 64e3, 8, 1.08, 0.005, False),
-              ("ascii/short", 0.7, fast, 4, 1.32, -0.002, True)]
+              ("ascii/short", 0.7, fast, 4, 1.32, -0.002, True),
+              ("glitch/input_60", 0.64, 1 / 64e3, 8, 1.2, 0.0, False, (4, 0.02))]
+    wanted = sys.argv[1:]
     for name, *settings in cases:
+        if wanted and name not in wanted:
+            continue
         ones, final = deck(name, *settings)
         print(f"{name}: {ones} ones, V_N {final:.6f} V")
         run(name)

@@ -11,7 +11,10 @@ Each raw file here was written by ngspice (`ngspice -b DECK`) from the deck of t
 | offset/offset.raw | offset/offset.sp | 64 kHz | 1.08 V | 0.6 V | 8 | 4 | offset +5 mV |
 | ascii/short.raw | ascii/short.sp | 1.024 MHz | 1.32 V | 0.7 V | 4 | 3 | offset -2 mV |
 | ascii/short_ascii.raw | ascii/short.sp | 1.024 MHz | 1.32 V | 0.7 V | 4 | 3 | offset -2 mV |
+| glitch/input_60.raw | glitch/input_60.sp | 64 kHz | 1.2 V | 0.64 V | 8 | 5 | p1 hold and p2 step 20 mV off in clock 4 |
 
 The modulators of the offset cases integrate vin plus the offset, so their V_N-corrected estimate is off by exactly that offset. The density cases have no offset, so their estimate equals the ideal. Every deck kicks the integrator by 7 mV just after the rising edge that starts clock N+1, so a V_N read after that edge is caught.
+
+The glitch case moves its integrator by 20 mV in the middle of the p1 of clock 4, as a bit latch that flips in one time step did, and every later voltage with it. You regenerate one case alone with `python3 generate.py glitch/input_60`.
 
 The ascii file holds two plots, the operating point and then the transient. All other files are binary with the transient alone.

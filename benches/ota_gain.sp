@@ -1,5 +1,7 @@
 OTA DC gain over the integrator output swing
 
+.include $ROOT/circuits/network.spice
+
 * Supplies and references
 Vdd vdd 0 {vdd}
 Vrange rangex 0 {range*vdd}
@@ -8,18 +10,18 @@ Iref vdd iref 100n
 XB iref range vbn vbcn vbp vbcp vdd 0 bias
 Vcm vcmx 0 0.5
 Rcm vcmx vcm 1k
+Vin vinx 0 0.6
+Rin vinx vin 100k
+Vrefp vrefpx 0 0.8
+Rrefp vrefpx vrefp 1k
+Vrefn vrefnx 0 0.4
+Rrefn vrefnx vrefn 1k
 
-* OTA, CMFB and the integrator load
+* OTA and CMFB with the integrator held in p2 with bit 1
+* Phase pins: p1 p1b p1d p1db, p2 p2b p2d p2db, selp selpb seln selnb, rst rstb.
+XN vin vrefp vrefn vcm inp inn outp outn 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 vdd vdd 0 network
 XO inp inn outp outn cmc vbn vbcn vbp vbcp vdd 0 ota
 XC outp outn vcm cmc vbn vdd 0 cmfb
-XCIP inp outn cap_cmim w=19.95u l=19.95u
-XCIN inn outp cap_cmim w=19.95u l=19.95u
-XCSP inp vcm cap_cmim w=11.5u l=11.5u
-XCSN inn vcm cap_cmim w=11.5u l=11.5u
-XCLP outp 0 cap_cmim w=9.95u l=9.95u
-XCLN outn 0 cap_cmim w=9.95u l=9.95u
-CCP outp 0 4f
-CCN outn 0 4f
 
 * Output servo
 * The servo sets the differential output to vtarget by driving the input

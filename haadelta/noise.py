@@ -47,10 +47,20 @@ def integrate(frequency, density_squared, low=0.0, high=np.inf):
     return float(np.trapezoid(density_squared[inside], frequency[inside]))
 
 
-def sampled_ktc(vectors):
-    """Return the noise variance that the p1 network leaves on Cs, from its .noise spectrum."""
+def network_ktc(vectors, blocks=BLOCKS):
+    """Return the variance that the devices outside blocks leave across both Cs, from a .noise plot whose output
+    is the difference of the voltages across the two Cs."""
     frequency = np.asarray(vectors["frequency"]).real
-    return integrate(frequency, np.asarray(vectors["onoise_spectrum"]) ** 2)
+    squared = [density**2 for name, density in device_spectra(vectors).items()
+               if not any(part in blocks for part in instance(name).split("."))]
+    if not squared:
+        raise NoiseError("no device outside the OTA blocks in the noise plot")
+    return integrate(frequency, np.sum(squared, axis=0))
+
+
+def sampled_ktc(vectors):
+    """Return the variance that the p1 network leaves on one Cs, half of that across both."""
+    return network_ktc(vectors) / 2
 
 
 def ota_devices(ota, rate, blocks=BLOCKS):
@@ -74,20 +84,21 @@ def ota_devices(ota, rate, blocks=BLOCKS):
 
 
 def estimate(sampling, ota, rate, clocks=1024, blocks=BLOCKS):
-    """Return the input-referred rms noise of the decimated output, and each device's variance in it as
+    """Return the input-referred rms noise of the decimated output, and each source's variance in it as
     (sampled, baseband): white noise sampled each clock, and noise below half the rate through the filter.
 
-    sampling: .noise across Cs in p1. ota: .noise of the integrator held in p2, output the voltage between
-    the right plates of the two Cs (each Cs leaves with Cs times the noise across it, an input-referred
-    error), input a source in series with the OTA's positive gate.
+    Both plots are .noise of the integrator with its output the difference of the voltages across the two Cs
+    (each Cs leaves its phase with Cs times the noise across it, an input-referred error). sampling is held
+    in p1 with its input at vin, ota in p2 with its input a source in series with the OTA's positive gate.
     """
     frequency, devices = ota_devices(ota, rate, blocks)
     frame = rate / clocks
     decimation = filter_power(frequency, rate, clocks)
     share = 4 / (3 * clocks)
 
-    # kT/C of both halves in both phases
-    shares = {"kT/C of both halves": (4 * sampled_ktc(sampling) * share, 0.0)}
+    # kT/C of both halves, sampled at the end of each phase
+    shares = {"kT/C of both halves in p1": (network_ktc(sampling, blocks) * share, 0.0),
+              "kT/C of both halves in p2": (network_ktc(ota, blocks) * share, 0.0)}
 
     # OTA devices: sampled white noise above half the rate, filtered baseband noise below it
     for path, (sampled, referred) in devices.items():

@@ -2,7 +2,8 @@
 import numpy as np
 import pytest
 
-from haadelta.noise import BOLTZMANN, NoiseError, device_spectra, estimate, filter_power, instance, sampled_ktc
+from haadelta.noise import (BOLTZMANN, NoiseError, device_spectra, estimate, filter_power, instance, network_ktc,
+                             sampled_ktc)
 
 RATE = 64e3
 CLOCKS = 1024
@@ -27,36 +28,52 @@ def test_filter_passes_four_thirds_over_n_of_white_noise():
     assert white == pytest.approx(4 / (3 * CLOCKS), rel=1e-3)
 
 
-def test_sampled_ktc_of_an_rc():
+def rc_vectors(frequency, capacitance):
+    # a source resistor and a switch in series with the capacitor, and an OTA device that must be left out
+    series = 110e3
+    source = rc_spectrum(frequency, series, capacitance) * np.sqrt(100e3 / series)
+    switch = rc_spectrum(frequency, series, capacitance) * np.sqrt(10e3 / series)
+    ota = np.full_like(frequency, 1e-6)
+    return {"frequency": frequency, "onoise_spectrum": np.sqrt(source**2 + switch**2 + ota**2),
+            "onoise_r.rin": source, "onoise_n.xnet.xs1p.xmn.nsg13_lv_nmos": switch,
+            "onoise_n.xota.xm1.nsg13_lv_nmos": ota}
+
+
+def test_network_ktc_of_an_rc():
     frequency = np.logspace(-1, 12, 2001)
-    vectors = {"frequency": frequency, "onoise_spectrum": rc_spectrum(frequency, 100e3, 200e-15)}
-    assert sampled_ktc(vectors) == pytest.approx(BOLTZMANN * KELVIN / 200e-15, rel=0.01)
+    vectors = rc_vectors(frequency, 200e-15)
+    assert network_ktc(vectors) == pytest.approx(BOLTZMANN * KELVIN / 200e-15, rel=0.01)
+    assert sampled_ktc(vectors) == pytest.approx(network_ktc(vectors) / 2)
+    with pytest.raises(NoiseError):
+        network_ktc(vectors, blocks=("xota", "xnet", "rin"))
 
 
-def ota_vectors(frequency, first, second):
+def ota_vectors(frequency, first, second, switch):
     # two OTA devices and one switch, with a flat transfer of 2 from the OTA input
-    return {"frequency": frequency, "onoise_spectrum": np.hypot(first, second), "inoise_spectrum": np.hypot(first, second) / 2,
-            "onoise_n.xi.xota.xm1.nsg13_lv_nmos": first, "onoise_n.xi.xota.xm1.nsg13_lv_nmos_flicker": first,
-            "onoise_n.xi.xota.xm2.nsg13_lv_nmos": second, "onoise_n.xi.xs.xmn.nsg13_lv_nmos": second}
+    total = np.sqrt(first**2 + second**2 + switch**2)
+    return {"frequency": frequency, "onoise_spectrum": total, "inoise_spectrum": total / 2,
+            "onoise_n.xota.xm1.nsg13_lv_nmos": first, "onoise_n.xota.xm1.nsg13_lv_nmos_flicker": first,
+            "onoise_n.xota.xm2.nsg13_lv_nmos": second, "onoise_n.xnet.xs2p.xmn.nsg13_lv_nmos": switch}
 
 
-def test_estimate_sums_kt_c_and_ota_devices():
-    frequency = np.logspace(-1, 9, 4001)
-    wide = np.logspace(-1, 12, 4001)
-    sampling = {"frequency": wide, "onoise_spectrum": rc_spectrum(wide, 10e3, 200e-15)}
-    white = np.full_like(frequency, 1e-7)
-    louder = np.full_like(frequency, 2e-7)
-    total, shares = estimate(sampling, ota_vectors(frequency, white, louder), RATE, CLOCKS)
+def test_estimate_sums_kt_c_of_both_phases_and_ota_devices():
+    frequency = np.logspace(-1, 12, 4001)
+    sampling = rc_vectors(frequency, 200e-15)
+    white = np.where(frequency <= 1e9, 1e-7, 0.0)
+    louder = 2 * white
+    switch = rc_spectrum(frequency, 10e3, 400e-15)
+    total, shares = estimate(sampling, ota_vectors(frequency, white, louder, switch), RATE, CLOCKS)
 
     # check each share against its closed form
     share = 4 / (3 * CLOCKS)
-    ktc = 4 * BOLTZMANN * KELVIN / 200e-15 * share
-    assert shares["kT/C of both halves"][0] == pytest.approx(ktc, rel=0.01)
-    assert set(shares) == {"kT/C of both halves", "xi.xota.xm1", "xi.xota.xm2"}
-    sampled, baseband = shares["xi.xota.xm2"]
+    assert set(shares) == {"kT/C of both halves in p1", "kT/C of both halves in p2", "xota.xm1", "xota.xm2"}
+    assert shares["kT/C of both halves in p1"][0] == pytest.approx(BOLTZMANN * KELVIN / 200e-15 * share, rel=0.01)
+    assert shares["kT/C of both halves in p2"][0] == pytest.approx(BOLTZMANN * KELVIN / 400e-15 * share, rel=0.01)
+    assert shares["kT/C of both halves in p2"][1] == 0
+    sampled, baseband = shares["xota.xm2"]
     assert sampled == pytest.approx(4e-14 * (1e9 - RATE / 2) * share, rel=0.01)
     assert baseband == pytest.approx(4e-14 / 4 * RATE * share, rel=0.05)
-    assert shares["xi.xota.xm2"][0] == pytest.approx(4 * shares["xi.xota.xm1"][0], rel=1e-6)
+    assert shares["xota.xm2"][0] == pytest.approx(4 * shares["xota.xm1"][0], rel=1e-6)
     assert total**2 == pytest.approx(sum(sum(pair) for pair in shares.values()))
 
 
@@ -68,10 +85,10 @@ def test_device_names():
 
 def test_missing_devices_fail():
     frequency = np.logspace(-1, 9, 101)
-    sampling = {"frequency": frequency, "onoise_spectrum": rc_spectrum(frequency, 10e3, 200e-15)}
+    sampling = rc_vectors(frequency, 200e-15)
     with pytest.raises(NoiseError):
         estimate(sampling, {"frequency": frequency, "onoise_spectrum": frequency * 0 + 1e-7,
                             "inoise_spectrum": frequency * 0 + 1e-7}, RATE, CLOCKS)
-    vectors = ota_vectors(frequency, frequency * 0 + 1e-7, frequency * 0 + 1e-7)
+    flat = frequency * 0 + 1e-7
     with pytest.raises(NoiseError):
-        estimate(sampling, vectors, RATE, CLOCKS, blocks=("xcmfb",))
+        estimate(sampling, ota_vectors(frequency, flat, flat, flat), RATE, CLOCKS, blocks=("xcmfb",))

@@ -176,3 +176,111 @@ show is listed here with its fix and with the test or run that covers it now.
      - Three bias units feed vbp and two feed vbcn, at the same current
        density.
      - startup row at every corner in both ranges
+   * - R4.1
+     - CI took 6,810 s on one landing, 390 s short of the 120-minute limit,
+       and about 12 CPU-hours, nearly all in 80 conversions of 128 clocks;
+       30 of them repeated the density bench's inputs in an agreement
+       bench. JOBS was fixed at 10 on any machine, so on 2 cores each
+       density run had a fifth of a core.
+     - serious
+     - The agreement is taken from the density bench's own conversions and
+       the agreement bench is removed; JOBS follows the cores; the vbcp
+       diode fault is aimed at the ota_gain row (a DC bench) in place of
+       the snr row.
+     - .ci/run under two cores, its wall time and summed analysis time in
+       the design notes; cpu_budget on the pending list until a
+       conversion meets its aim
+   * - R4.2
+     - About 80% of a conversion's time points lie 1 to 8 ns after a clock
+       edge, in a cascade of about 30 gate transitions one after another:
+       bench buffers, the generator's input buffer, a NOR, four delay
+       inverters and four phase drivers a side, then the comparator, its
+       buffers and latch, and the feedback select.
+     - serious
+     - The clock generator's gap is one slow ramp a side, and the phase
+       drivers switch side by side; each change is measured on the cost
+       bench in points a clock, iterations a point and seconds a clock.
+     - cost bench (benches/cost.sp, 17 clocks at 50.7% of span, tt, fast
+       range); the design notes' table of changes
+   * - R4.3
+     - With clk through 300 Ohm with 2 ns edges, the held bit flipped in
+       the first 0.36 ns step after the clock source's breakpoint in 3 of
+       6 slow-range conversions, and one clock was wrong by up to 58 mV;
+       the count of ones hid it.
+     - serious
+     - Every conversion of the density and offset benches is judged clock
+       by clock: the change across each p1 and each p2 step's departure
+       from g (vin - vref), against 2 mV. Reset clears the bit latch.
+     - hold, step, offset_hold and offset_step rows; the glitch test case;
+       make drivers, recorded in the design notes
+   * - R4.4
+     - A user's deck with vin through 100 kOhm and clk through 100 Ohm with
+       1 ns edges stopped with "timestep too small" at ff_1p32V_m40C in the
+       slow range, 0.3 ns into a falling clock edge.
+     - serious
+     - As R4.3; the driver matrix counts stops.
+     - make drivers, recorded in the design notes
+   * - R4.5
+     - The model was linear in vin and fitted its gain and offset at 30% of
+       span, so the snr row could not see how the transistors' step
+       changes across the span (+30 to -30 uV a step at ff_1p32V_m40C),
+       and the agreement row's 144 uV was five times what 72 dB allows.
+     - serious
+     - The step law is fitted at 7, 31, 69 and 93% of span with an offset
+       that moves with the input, a slew term and gain that varies with
+       the output; the density bench prints the model's one-step error over
+       every clock of its 10, 50 and 90% conversions.
+     - step_error row (density bench); pytest case on a known bowed step
+       law
+   * - R4.6
+     - A linearity figure from five conversions at simple fractions of the
+       span measures the loop's orbit: at 50% the mean integrator voltage
+       is anywhere within +-33 mV, and the leak then moves the corrected
+       estimate by up to 37 uV.
+     - serious
+     - The judged figure is the one-step error, which no orbit moves; the
+       straight-line residual of the corrected estimates is printed with
+       the leak taken out, and not judged.
+     - density bench
+   * - R4.7
+     - The stability, noise and OTA-gain benches used a hand copy of the
+       switched-capacitor network, and Python held its capacitances as
+       constants. The noise bench counted the OTA input gate twice
+       (feedback factor 0.63 in place of 0.68) and took the p2 kT/C equal
+       to p1's.
+     - serious
+     - One network subcircuit (circuits/network.spice) that the modulator
+       and the loop benches instantiate; loops broken by double injection
+       so that each gate loads its node once; p2 kT/C simulated (0.64 to
+       0.71 of p1's); the model's leak fitted, not computed from
+       constants.
+     - stability, noise and ota_gain rows at every corner
+   * - R4.8
+     - The set-reset latch that holds the bit had no state after reset, so
+       every deck needed .ic v(bit)=0.
+     - minor
+     - Reset clears the latch and keeps the comparator from deciding in
+       the reset clock.
+     - every bench, none of which sets an .ic on bit
+   * - R4.9
+     - No figure counts the decimator's power: 81.6 uW from the flow for a
+       generator and a pixel at 20.48 MHz, at its worse Liberty corner,
+       against a modulator of 4.84 uW at typical.
+     - serious
+     - The logic's power at the typical Liberty with the benches' own
+       activity, and a pixel's total beside the power rows.
+     - not yet: the tile's flow power report
+   * - R4.10
+     - Every pixel shifts its word out and clears it in the same tap 0, so
+       pixels that share an output line lose every word but one.
+     - serious
+     - The tile's four words leave on one line during the next frame.
+     - not yet: the tile's logic bench
+   * - R4.11
+     - A pixel source follower that sinks at most 100 nA leaves vin 106 mV
+       high after a bit-1 clock and the integrator 35.5 mV wrong; 337 nA
+       matched the benches' 100 kOhm.
+     - minor
+     - The least sink current, the charge a clock and the kick on vin in
+       the datasheet.
+     - not yet: the input-drive runs of the tile

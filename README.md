@@ -44,11 +44,9 @@ Include circuits/*.spice (or the extracted netlists that `signoff extract` write
 
     .option reltol=1e-4 chgtol=2e-15 method=gear noopiter cshunt=2e-15
 
-The operating point then converges at every corner in both ranges with no node sets. noopiter is needed at ss_1p08V_m40C, where the first direct Newton iteration fails. The set-reset latch that holds the bit has no preferred state, so give it one:
+The operating point then converges at every corner in both ranges with no node sets. noopiter is needed at ss_1p08V_m40C, where the first direct Newton iteration fails. Start the transient with reset high, as a frame does: reset clears the set-reset latch that holds the bit, and the comparator makes no decision in the reset clock, so the bit is 0 from the operating point on and no .ic is needed. chgtol must stay below the charge of a logic node: with the default, the bit latch flipped in single long time steps while a slow clock edge was the only thing moving. cshunt puts 2 fF on every node, about the least wiring and junction that a drawn node has, because high-impedance stack nodes kicked by clock edges and a comparator regenerating from a near-zero input stopped long transients.
 
-    .ic v(bit)=0
-
-Without it the operating point may leave bit mid-rail (0.64 V at ff_1p32V_m40C), which the first p1 decision overwrites. chgtol must stay below the charge of a logic node: with the default, the bit latch flipped in single long time steps while a slow clock edge was the only thing moving. cshunt puts 2 fF on every node, about the least wiring and junction that a drawn node has, because high-impedance stack nodes kicked by clock edges and a comparator regenerating from a near-zero input stopped long transients.
+Every conversion bench reads the integrator clock by clock, and you can do the same in your deck: the change of outn - outp across each p1 should stay within a few tens of microvolts (under 1 mV for the largest step at the ss corners), and each p2 step should be g (vin - vref) within a millivolt. A wrong clock moves either by tens of millivolts, while the count of ones hides it.
 
 ## Layout
 

@@ -9,14 +9,14 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .bitstream import MeasureError, load, read_conversion, signal, worst_error
+from .bitstream import FOOT, MeasureError, crossings, read_conversion, signal, worst_error
 from .noise import NoiseError, ota_devices, read_spectra, sampled_ktc
 from .raw import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("bias", "ota", "cmfb", "comparator", "clockgen", "dacsel", "tgate", "inverter", "nor2")
 VREFP, VREFN = 0.8, 0.4
-CS, CI, CP = 200e-15, 600e-15, 80e-15
+STEP_CLOCKS = 48
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
 
@@ -83,17 +83,58 @@ def netlists():
 
 # Block benches
 
-def gain_leak(directory):
-    _, log = simulate("ota_gain", "benches/ota_gain.sp", directory)
-    gain_db = printed(log, r"gain at zero output\s+([-+0-9.eE]+) dB", "ota_gain")
-    return gain_db, model.leak_from_gain(gain_db, CS, CI, CP)
+def clock_edges(vectors, conversion):
+    """Return the rising clock edges that start clocks 1..N+1."""
+    time, clk, reset = (signal(vectors, name) for name in ("time", "clk", "reset"))
+    rising = crossings(time, clk, conversion.supply / 2, +1)
+    fall = crossings(time, reset, conversion.supply / 2, -1)[0]
+    start = int(np.argmin(np.abs(rising - fall)))
+    return rising[start:start + conversion.clocks + 1]
 
 
-def charge_step(directory, leak):
+def clock_inputs(vectors, conversion):
+    """Return vin in the middle of p1 of each clock 1..N, where Cs samples it."""
+    edges = clock_edges(vectors, conversion)[:-1]
+    return np.interp(edges + conversion.period / 4, signal(vectors, "time"), signal(vectors, "vin_src"))
+
+
+def held_voltages(vectors, conversion):
+    """Return the integrator voltages at the end of the hold of clocks 1..N+1, just before p2 starts.
+
+    A step that slews is still settling when the next clock's hold begins (0.7 mV at tt in the fast range
+    after each step towards vrefp at 7% of span), so V_k is read at the end of that hold, where the step
+    law needs no memory of the step before.
+    """
+    time, clk = signal(vectors, "time"), signal(vectors, "clk")
+    voltage = signal(vectors, "outn") - signal(vectors, "outp")
+    tops = crossings(time, clk, (1 - FOOT) * conversion.supply, -1)
+    ends = []
+    for edge in clock_edges(vectors, conversion):
+        later = tops[(tops > edge) & (tops < edge + conversion.period)]
+        if len(later) == 0:
+            raise MeasureError(f"no falling clock edge within a period of the rising edge at {edge * 1e6:.4f} us")
+        ends.append(later[0])
+    return np.interp(ends, time, voltage)
+
+
+def measure(path, clocks):
+    """Return the conversion, the input of each clock and the held voltages of one raw file."""
+    try:
+        vectors = read_raw(path)
+        conversion = read_conversion(vectors, clocks)
+        return conversion, clock_inputs(vectors, conversion), held_voltages(vectors, conversion)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def step_law(directory):
     folder, _ = simulate("step", "benches/step.sp", directory)
-    conversion = read_conversion(read_raw(folder / "step.raw"), clocks=12)
-    return model.step_fit(conversion.voltages, conversion.bits, conversion.vin, conversion.vrefp, conversion.vrefn,
-                          leak)
+    conversion, inputs, held = measure(folder / "step.raw", STEP_CLOCKS)
+    law = model.step_fit(held, conversion.bits, inputs, conversion.vrefp, conversion.vrefn)
+    levels = 100 * (np.unique(np.round(inputs, 4)) - conversion.vrefn) / conversion.span
+    print(f"step law from {conversion.clocks} clocks at {', '.join(f'{level:.1f}' for level in levels)}% of span, "
+          f"rms residual {1e6 * law.residual:.2f} uV at the input")
+    return law
 
 
 def droop(directory, period):
@@ -136,17 +177,16 @@ def fit(directory, with_noise):
     """Simulate the block benches at this corner and return the model's parameters."""
     rate = model.RATES[rate_range()]
     period = 1 / rate
-    gain_db, leak = gain_leak(directory)
-    gain, offset = charge_step(directory, leak)
+    law = step_law(directory)
     step_droop = droop(directory, period)
-    parameters = dict(gain=gain, leak=leak, offset=offset - step_droop / gain, droop=step_droop,
+    parameters = dict(gain=law.gain, leak=law.leak, offset=law.offset - step_droop / law.gain, tilt=law.tilt,
+                      bow=law.bow, slew=law.slew, skew=law.skew, swing=law.swing, droop=step_droop,
                       threshold=threshold(directory), period=period)
     if with_noise:
         parameters["white"], parameters["flicker"] = noise(directory, rate)
     extracted, schematic = netlists()
     print(f"model fitted at {environment('SIGNOFF_CORNER')} in range {rate_range()} on the extracted "
           f"{', '.join(extracted) or 'none'} and the schematic {', '.join(schematic)}")
-    print(f"OTA gain at zero output {gain_db:.2f} dB")
     for name, value in parameters.items():
         print(f"  {name:10s} {value:.6g}")
     return model.Parameters(**parameters)
@@ -157,10 +197,11 @@ def fit(directory, with_noise):
 def density(directory):
     """Convert the five inputs on transistors, then judge the model fitted at this corner on 10, 50 and 90%."""
     folder, _ = simulate("conversions", "benches/density.sp", directory)
-    conversions = []
+    conversions, holds = [], []
     for path in sorted(folder.glob("input_*.raw")):
-        conversion = load(path, 128)
+        conversion, _, held = measure(path, 128)
         conversions.append(conversion)
+        holds.append(held)
         print(f"input {100 * conversion.ideal:.1f}%: {conversion.ones} ones of 128, "
               f"error {conversion.error_pct:+.2f}% of span", flush=True)
     if len(conversions) != 5:
@@ -172,7 +213,7 @@ def density(directory):
     parameters = fit(directory, with_noise=False)
     worst = []
     for conversion in conversions:
-        if min(abs(conversion.ideal - target) for target in (0.1, 0.5, 0.9)) > 0.005:
+        if not near(conversion.ideal):
             continue
         result = model.convert(conversion.vin, conversion.vrefp, conversion.vrefn, parameters, clocks=128)
         difference = 100 * (result.estimate() - conversion.estimate())
@@ -184,6 +225,59 @@ def density(directory):
         raise BenchError(f"{folder}: {len(worst)} conversions at 10, 50 and 90% of span, not 3")
     print("agreement from the model against the transistors")
     print(f"agreement_pct = {max(worst):.4f}")
+    one_step(conversions, holds, parameters)
+    line_residual(conversions, holds, parameters)
+
+
+def near(fraction, targets=(0.1, 0.5, 0.9)):
+    return min(abs(fraction - target) for target in targets) <= 0.005
+
+
+def one_step(conversions, holds, parameters):
+    """Print the model's one-step error over every clock at 10, 50 and 90% of span, referred to the input.
+
+    holds gives each conversion's held voltages V_0..V_N, read at the end of the hold as the step bench's.
+    """
+    means, errors = [], []
+    for conversion, held in zip(conversions, holds):
+        if not near(conversion.ideal):
+            continue
+        error = model.step_errors(held, conversion.bits, conversion.vin, conversion.vrefp, conversion.vrefn,
+                                  parameters)
+        means.append(float(np.mean(error)))
+        errors.append(error)
+        print(f"input {100 * conversion.ideal:.1f}%: one-step error of the model {1e6 * means[-1]:+.2f} uV mean, "
+              f"{1e6 * np.sqrt(np.mean(error**2)):.2f} uV rms, {1e6 * np.max(np.abs(error)):.2f} uV at most over "
+              f"{conversion.clocks} clocks", flush=True)
+    if len(means) != 3:
+        raise BenchError(f"{len(means)} conversions at 10, 50 and 90% of span, not 3")
+    errors = np.concatenate(errors)
+    print("one-step error of the model against the transistors' steps, from the same V_(k-1) and bit")
+    print(f"step_error_uv = {1e6 * max(abs(mean) for mean in means):.3f}")
+    print(f"step_error_rms_uv = {1e6 * np.sqrt(np.mean(errors**2)):.3f}")
+
+
+def line_residual(conversions, holds, parameters):
+    """Print, unjudged, the straight-line residual of the corrected estimates with the terms in V_(k-1) out.
+
+    The leak and the swing are summed over each held trajectory V_0..V_N, so the residual does not depend
+    on the loop's orbit.
+    """
+    ideals, estimates = [], []
+    for conversion, held in sorted(zip(conversions, holds), key=lambda pair: pair[0].ideal):
+        share = model.held_share(held, conversion.bits, conversion.vin, conversion.vrefp, conversion.vrefn,
+                                 parameters)
+        change = held[-1] - held[0] - share
+        ideals.append(conversion.ideal)
+        estimates.append((conversion.ones + change / (parameters.gain * conversion.span)) / conversion.clocks)
+    ideals, estimates = np.array(ideals), np.array(estimates)
+    slope, intercept = np.polyfit(ideals, estimates, 1)
+    residual = 1e6 * conversions[0].span * (estimates - (slope * ideals + intercept))
+    print("Not judged: against a straight line, the corrected estimates with the leak and swing taken out "
+          f"deviate by {', '.join(f'{value:+.2f}' for value in residual)} uV at "
+          f"{', '.join(f'{100 * ideal:.0f}' for ideal in ideals)}% of span, at most "
+          f"{np.max(np.abs(residual)):.2f} uV, with slope {slope:.6f} and intercept {100 * intercept:+.4f}% "
+          "of span.")
 
 
 def snr(directory):

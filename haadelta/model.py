@@ -16,11 +16,21 @@ RATES = (64e3, 1.024e6)
 
 @dataclass(frozen=True)
 class Parameters:
-    """Impairments of the modulator in SI units; the defaults give the ideal loop in the fast range."""
+    """Impairments of the modulator in SI units; the defaults give the ideal loop in the fast range.
+
+    offset is the input-referred offset at the middle of the span, and tilt and bow are its change with
+    the input. slew and skew grow with the size of the charge step, slew alike in both directions and skew
+    with its sign, and swing is the change of the step with V_(k-1).
+    """
 
     gain: float = NOMINAL_GAIN
     leak: float = 0.0
     offset: float = 0.0
+    tilt: float = 0.0
+    bow: float = 0.0
+    slew: float = 0.0
+    skew: float = 0.0
+    swing: float = 0.0
     droop: float = 0.0
     threshold: float = 0.0
     white: float = 0.0
@@ -51,9 +61,16 @@ class Parameters:
         return self.white > 0 or self.flicker > 0
 
 
-class Step(NamedTuple):
+class StepLaw(NamedTuple):
     gain: float
     offset: float
+    tilt: float
+    bow: float
+    slew: float
+    skew: float
+    swing: float
+    leak: float
+    residual: float
 
 
 class Noise(NamedTuple):
@@ -93,24 +110,43 @@ def noise_sequence(parameters, clocks, rng):
     return noise
 
 
+def step(held, vin, reference, middle, parameters, noise=0.0):
+    """Return the step V_k - V_(k-1) from the held voltage V_(k-1), the input and the reference taken.
+
+    middle is the middle of the span, about which the offset moves with the input. Every argument may be
+    an array.
+    """
+    p = parameters
+    charge = vin - reference
+    distance = vin - middle
+    offset = p.offset + p.tilt * distance + p.bow * distance**2
+    transfer = charge * (1 + p.slew * np.abs(charge) + p.skew * charge + p.swing * held)
+    return -p.leak * held + p.gain * (transfer + offset + noise) + p.droop
+
+
 def simulate(vin, vrefp, vrefn, parameters, clocks=128, rng=None):
-    """Return the bits b_1..b_N and the integrator voltages V_0..V_N of one conversion after reset."""
-    vin, vrefp, vrefn = (number(name, value) for name, value in (("vin", vin), ("vrefp", vrefp), ("vrefn", vrefn)))
+    """Return the bits b_1..b_N and the integrator voltages V_0..V_N of one conversion after reset.
+
+    vin is one DC level or the input of each clock 1..N.
+    """
+    vrefp, vrefn = number("vrefp", vrefp), number("vrefn", vrefn)
     if vrefp <= vrefn:
         raise ValueError(f"vrefp {vrefp} V is not above vrefn {vrefn} V")
     if int(clocks) != clocks or clocks < 1:
         raise ValueError(f"clocks is {clocks}, not a positive whole number")
     clocks = int(clocks)
+    inputs = np.full(clocks, number("vin", vin)) if np.ndim(vin) == 0 else array("vin", vin, clocks)
+    middle = (vrefp + vrefn) / 2
     noise = noise_sequence(parameters, clocks, rng)
 
-    # decide on V_{k-1}, then integrate
+    # decide on V_(k-1), then integrate
     bits = np.zeros(clocks, dtype=np.int64)
     voltages = np.zeros(clocks + 1)
     for k in range(1, clocks + 1):
         bits[k - 1] = decide(voltages[k - 1], parameters.threshold)
         reference = vrefp if bits[k - 1] else vrefn
-        charge = parameters.gain * (vin + parameters.offset + noise[k - 1] - reference)
-        voltages[k] = (1 - parameters.leak) * voltages[k - 1] + charge + parameters.droop
+        voltages[k] = voltages[k - 1] + step(voltages[k - 1], inputs[k - 1], reference, middle, parameters,
+                                             noise[k - 1])
     return bits, voltages
 
 
@@ -191,45 +227,71 @@ def bit_array(name, values, length=None):
     return result.astype(np.int64)
 
 
-def leak_from_gain(gain_db, cs=200e-15, ci=600e-15, cp=80e-15):
-    """Return the fraction of V that the integrator loses each clock through the OTA's finite DC gain.
+def step_fit(voltages, bits, vin, vrefp, vrefn):
+    """Return the step law of a run of K clocks by least squares, with its rms residual in input volts.
 
-    leak = (ci + cs + cp) / (ci * A) with A = 10**(gain_db / 20).
-    """
-    gain_db = number("gain_db", gain_db)
-    cs, ci, cp = (number(name, value) for name, value in (("cs", cs), ("ci", ci), ("cp", cp)))
-    if cs <= 0 or ci <= 0 or cp < 0:
-        raise ValueError(f"capacitances cs {cs}, ci {ci} and cp {cp} must be positive (cp may be zero)")
-    leak = (ci + cs + cp) / (ci * 10 ** (gain_db / 20))
-    if leak >= 1:
-        raise ValueError(f"an OTA gain of {gain_db} dB gives a leak of {leak:.3g}, too low to integrate")
-    return leak
-
-
-def step_fit(voltages, bits, vin, vrefp, vrefn, leak=0.0):
-    """Return the charge-step gain and the input-referred offset of a run of K clocks.
-
-    voltages holds V_0..V_K and bits holds b_1..b_K. The offset takes in droop and charge injection.
+    voltages holds V_0..V_K, bits holds b_1..b_K, and vin is one level or the input of each clock. The
+    offset takes in droop and charge injection. The run must hold at least three input levels and both
+    references at each, so that every term of the law is seen on its own.
     """
     bits = bit_array("bits", bits)
     voltages = array("voltages", voltages, len(bits) + 1)
-    vin, vrefp, vrefn, leak = (number(name, value) for name, value in
-                               (("vin", vin), ("vrefp", vrefp), ("vrefn", vrefn), ("leak", leak)))
+    vrefp, vrefn = number("vrefp", vrefp), number("vrefn", vrefn)
+    inputs = np.full(len(bits), number("vin", vin)) if np.ndim(vin) == 0 else array("vin", vin, len(bits))
     if vrefp <= vrefn:
         raise ValueError(f"vrefp {vrefp} V is not above vrefn {vrefn} V")
-    if not 0 <= leak < 1:
-        raise ValueError(f"leak {leak} is not a fraction in [0, 1)")
     if np.all(bits == bits[0]):
         raise ValueError(f"all {len(bits)} bits are {bits[0]}: both references must be seen to separate "
                          "gain from offset")
+    levels = np.unique(inputs)
+    if len(levels) < 3:
+        raise ValueError(f"the run holds {len(levels)} input levels: at least 3 are needed to separate the "
+                         "offset's tilt and bow")
 
-    # fit each step against the charge it takes in
-    step = voltages[1:] - (1 - leak) * voltages[:-1]
-    charge = vin - np.where(bits == 1, vrefp, vrefn)
-    (gain, constant), *_ = np.linalg.lstsq(np.column_stack((charge, np.ones_like(charge))), step, rcond=None)
+    # one column a term of the law
+    held = voltages[:-1]
+    charge = inputs - np.where(bits == 1, vrefp, vrefn)
+    distance = inputs - (vrefp + vrefn) / 2
+    columns = np.column_stack((charge, np.ones_like(charge), distance, distance**2, charge * np.abs(charge),
+                               charge**2, held * charge, held))
+    if len(bits) < 2 * columns.shape[1]:
+        raise ValueError(f"{len(bits)} clocks are too few for the {columns.shape[1]} terms of the step law")
+
+    # scale the columns so that the rank test sees their shapes, not their sizes
+    scale = np.linalg.norm(columns, axis=0)
+    if np.any(scale == 0) or np.linalg.matrix_rank(columns / scale, tol=1e-9) < columns.shape[1]:
+        raise ValueError("the run does not separate the terms of the step law: the held voltage must vary "
+                         "at every reference")
+    solution, *_ = np.linalg.lstsq(columns / scale, voltages[1:] - held, rcond=None)
+    gain, constant, tilt, bow, slew, skew, swing, retained = solution / scale
     if gain <= 0:
         raise ValueError(f"the steps give a gain of {gain:.3g}, not a positive one")
-    return Step(float(gain), float(constant / gain))
+    residual = voltages[1:] - held - columns @ (solution / scale)
+    return StepLaw(gain=float(gain), offset=float(constant / gain), tilt=float(tilt / gain), bow=float(bow / gain),
+                   slew=float(slew / gain), skew=float(skew / gain), swing=float(swing / gain),
+                   leak=float(-retained), residual=float(np.sqrt(np.mean(residual**2)) / gain))
+
+
+def step_errors(voltages, bits, vin, vrefp, vrefn, parameters):
+    """Return, for each clock, the measured step less the model's step from the same V_(k-1) and bit.
+
+    The errors are referred to the input, divided by the fitted gain.
+    """
+    bits = bit_array("bits", bits)
+    voltages = array("voltages", voltages, len(bits) + 1)
+    vin, vrefp, vrefn = number("vin", vin), number("vrefp", vrefp), number("vrefn", vrefn)
+    references = np.where(bits == 1, vrefp, vrefn)
+    predicted = step(voltages[:-1], vin, references, (vrefp + vrefn) / 2, parameters)
+    return (np.diff(voltages) - predicted) / parameters.gain
+
+
+def held_share(voltages, bits, vin, vrefp, vrefn, parameters):
+    """Return the sum over a run of the steps' terms in V_(k-1), the leak and the swing, in volts."""
+    bits = bit_array("bits", bits)
+    voltages = array("voltages", voltages, len(bits) + 1)
+    held = voltages[:-1]
+    charge = number("vin", vin) - np.where(bits == 1, number("vrefp", vrefp), number("vrefn", vrefn))
+    return float(np.sum(-parameters.leak * held + parameters.gain * parameters.swing * held * charge))
 
 
 def droop_fit(time, voltage, period):

@@ -1,7 +1,12 @@
 """Fitted model bench"""
+import re
+from dataclasses import replace
+
+import numpy as np
 import pytest
 
-from haadelta import fitted
+from haadelta import fitted, model
+from haadelta.bitstream import Conversion
 
 
 def test_missing_environment_fails(monkeypatch):
@@ -38,3 +43,74 @@ def test_inline_missing_file_fails(tmp_path):
     deck.write_text("* deck\n.include $ROOT/benches/no_such_file.spice\n")
     with pytest.raises(OSError):
         fitted.inline(deck)
+
+
+# step bench and the density bench's model figures
+
+CASES = fitted.ROOT / "tests/cases"
+PLANTED = model.Parameters(gain=0.3271, leak=2e-3, offset=1.3e-3, tilt=-4e-3, bow=-9e-3, slew=2e-3, skew=-3e-3,
+                           swing=0.05)
+
+
+def test_step_case_gives_back_its_planted_law():
+    # tests/cases/step/generate.py wrote this run from PLANTED
+    conversion, inputs, held = fitted.measure(CASES / "step/step.raw", fitted.STEP_CLOCKS)
+    assert inputs == pytest.approx(np.repeat([0.772, 0.428, 0.524, 0.676], [13, 15, 10, 10]), abs=1e-12)
+
+    # the case holds each V from the edge that starts a clock to the end of its hold
+    assert held == pytest.approx(conversion.voltages, abs=1e-12)
+    law = model.step_fit(held, conversion.bits, inputs, conversion.vrefp, conversion.vrefn)
+    for name in ("gain", "leak", "offset", "tilt", "bow", "slew", "skew", "swing"):
+        assert getattr(law, name) == pytest.approx(getattr(PLANTED, name), rel=1e-6), name
+
+
+def model_conversions(parameters, fractions=(0.05, 0.1, 0.5, 0.9, 0.95)):
+    conversions = []
+    for fraction in fractions:
+        vin = fitted.VREFN + fraction * (fitted.VREFP - fitted.VREFN)
+        bits, voltages = model.simulate(vin, fitted.VREFP, fitted.VREFN, parameters, 128)
+        conversions.append(Conversion(bits, float(voltages[-1]), vin, fitted.VREFP, fitted.VREFN,
+                                      voltages=tuple(voltages)))
+    return conversions
+
+
+def printed_figures(text):
+    return dict(re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE))
+
+
+def test_one_step_error_of_the_law_itself_is_zero(capsys):
+    conversions = model_conversions(PLANTED)
+    fitted.one_step(conversions, [conversion.voltages for conversion in conversions], PLANTED)
+    figures = printed_figures(capsys.readouterr().out)
+    assert set(figures) == {"step_error_uv", "step_error_rms_uv"}
+    assert all(abs(float(value)) < 1e-3 for value in figures.values())
+
+
+def test_one_step_error_reads_a_planted_offset(capsys):
+    # transistors 20 uV above the law at every step, and 30 uV more at 90% of span alone
+    conversions = model_conversions(replace(PLANTED, offset=PLANTED.offset + 20e-6), (0.1, 0.5))
+    conversions += model_conversions(replace(PLANTED, offset=PLANTED.offset + 50e-6), (0.9,))
+    fitted.one_step(conversions, [conversion.voltages for conversion in conversions], PLANTED)
+    output = capsys.readouterr().out
+    assert "input 90.0%: one-step error of the model +50.00 uV mean" in output
+    figures = printed_figures(output)
+    assert float(figures["step_error_uv"]) == pytest.approx(50, abs=1e-3)
+    assert float(figures["step_error_rms_uv"]) == pytest.approx(np.sqrt((2 * 20**2 + 50**2) / 3), abs=1e-3)
+
+
+def test_line_residual_is_unjudged_and_blind_to_the_leak(capsys):
+    # a leak and a swing alone move the corrected estimates by the orbit, and the residual takes them out
+    leaky = model.Parameters(leak=3e-3, swing=0.05)
+    conversions = model_conversions(leaky)
+    fitted.line_residual(conversions, [conversion.voltages for conversion in conversions], leaky)
+    output = capsys.readouterr().out
+    assert printed_figures(output) == {}
+    assert "at most 0.00 uV" in output
+
+    # a bow of the offset stays in it
+    bowed = model.Parameters(bow=-9e-3)
+    conversions = model_conversions(bowed)
+    fitted.line_residual(conversions, [conversion.voltages for conversion in conversions], bowed)
+    output = capsys.readouterr().out
+    assert "at 5, 10, 50, 90, 95% of span" in output
+    assert "at most 0.00 uV" not in output

@@ -1,16 +1,25 @@
 """Behavioural model tests"""
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
 from haadelta.decimation import TAPS, decimate, weights
-from haadelta.model import (NOMINAL_GAIN, Parameters, convert, decide, droop_fit, flicker_noise, frame,
-                            leak_from_gain, noise_fit, noise_sequence, simulate, snr_db, step_fit, threshold_fit)
+from haadelta.model import (NOMINAL_GAIN, Parameters, convert, decide, droop_fit, flicker_noise, frame, held_share,
+                            noise_fit, noise_sequence, simulate, snr_db, step, step_errors, step_fit, threshold_fit)
 
 VREFP = 0.8
 VREFN = 0.4
 SPAN = VREFP - VREFN
 CLOCKS = 128
 IDEAL = Parameters()
+
+# a bowed step law with the size of each term at about ten times what the transistors show
+BOWED = Parameters(gain=0.3271, leak=2e-3, offset=1.3e-3, tilt=-4e-3, bow=-9e-3, slew=2e-3, skew=-3e-3,
+                   swing=0.05, droop=-40e-6, threshold=2e-3)
+
+# the step bench's run: 13, 15, 10 and 10 clocks at 93, 7, 31 and 69% of span
+STEP_INPUTS = np.repeat(VREFN + SPAN * np.array([0.93, 0.07, 0.31, 0.69]), [13, 15, 10, 10])
 
 
 def level(fraction):
@@ -49,6 +58,8 @@ def test_impairments_are_named():
     assert Parameters(leak=1e-3, threshold=2e-3).impairments() == ("leak", "threshold")
     assert Parameters(gain=NOMINAL_GAIN * 1.01, white=1e-4, flicker=1e-12).impairments() == ("gain", "white",
                                                                                             "flicker")
+    assert BOWED.impairments() == ("gain", "leak", "offset", "tilt", "bow", "slew", "skew", "swing", "droop",
+                                   "threshold")
 
 
 @pytest.mark.parametrize("fields, message", [
@@ -59,6 +70,8 @@ def test_impairments_are_named():
     ({"period": 0.0}, "period 0.0 is not positive"),
     ({"offset": float("nan")}, "offset is nan"),
     ({"droop": "1e-6"}, "droop is '1e-6'"),
+    ({"slew": float("inf")}, "slew is inf"),
+    ({"swing": None}, "swing is None"),
 ])
 def test_bad_parameters(fields, message):
     with pytest.raises(ValueError, match=message):
@@ -247,26 +260,86 @@ def test_doubling_white_noise_costs_six_db():
 
 # fits to bench outputs
 
-def test_leak_from_gain():
-    assert leak_from_gain(60) == pytest.approx(880e-15 / 600e-15 / 1000, rel=1e-12)
-    assert leak_from_gain(80, cp=0) == pytest.approx(800 / 600 / 1e4, rel=1e-12)
-    with pytest.raises(ValueError, match="too low to integrate"):
-        leak_from_gain(0)
-    with pytest.raises(ValueError, match="gain_db is missing"):
-        leak_from_gain(None)
-    with pytest.raises(ValueError, match="gain_db is 'high'"):
-        leak_from_gain("high")
-    with pytest.raises(ValueError, match="capacitances"):
-        leak_from_gain(60, ci=0)
+def test_step_follows_its_equation():
+    held = np.array([-0.1, 0.0, 0.05])
+    charge = 0.52 - VREFP
+    distance = 0.52 - 0.6
+    expected = (-BOWED.leak * held + BOWED.gain * (charge + BOWED.offset + BOWED.tilt * distance
+                                                   + BOWED.bow * distance**2 + BOWED.slew * charge * abs(charge)
+                                                   + BOWED.skew * charge**2 + BOWED.swing * held * charge)
+                + BOWED.droop)
+    assert step(held, 0.52, VREFP, 0.6, BOWED) == pytest.approx(expected, rel=1e-12)
+    assert step(held, 0.52, VREFP, 0.6, IDEAL) == pytest.approx(NOMINAL_GAIN * charge * np.ones(3), rel=1e-12)
 
 
-@pytest.mark.parametrize("vin", [0.45, 0.55, 0.75])
-def test_step_fit_recovers_planted_gain_and_offset(vin):
-    planted = Parameters(gain=0.3271, offset=1.3e-3, leak=2e-3, droop=-40e-6, threshold=2e-3)
-    bits, voltages = simulate(vin, VREFP, VREFN, planted, clocks=8)
-    fit = step_fit(voltages, bits, vin, VREFP, VREFN, leak=planted.leak)
+def test_simulate_takes_an_input_for_each_clock():
+    bits, voltages = simulate(STEP_INPUTS, VREFP, VREFN, IDEAL, clocks=len(STEP_INPUTS))
+    for k in (1, 20, 48):
+        reference = VREFP if bits[k - 1] else VREFN
+        assert voltages[k] - voltages[k - 1] == pytest.approx(NOMINAL_GAIN * (STEP_INPUTS[k - 1] - reference),
+                                                              abs=1e-15)
+    with pytest.raises(ValueError, match="vin has 48 values where 47 are needed"):
+        simulate(STEP_INPUTS, VREFP, VREFN, IDEAL, clocks=47)
+
+
+@pytest.mark.parametrize("planted", [
+    BOWED,
+    Parameters(gain=0.34, leak=4e-4, offset=-0.2e-3, tilt=1e-4, bow=2e-3, slew=-1e-3, skew=0.7e-3, swing=-0.02,
+               droop=5e-6),
+    Parameters(gain=0.3333, leak=3.7e-4),
+])
+def test_step_fit_gives_back_a_bowed_law(planted):
+    bits, voltages = simulate(STEP_INPUTS, VREFP, VREFN, planted, clocks=len(STEP_INPUTS))
+    fit = step_fit(voltages, bits, STEP_INPUTS, VREFP, VREFN)
     assert fit.gain == pytest.approx(planted.gain, rel=1e-9)
-    assert fit.offset == pytest.approx(planted.offset + planted.droop / planted.gain, rel=1e-9)
+    assert fit.leak == pytest.approx(planted.leak, rel=1e-7, abs=1e-12)
+    assert fit.offset == pytest.approx(planted.offset + planted.droop / planted.gain, rel=1e-7, abs=1e-12)
+    for name in ("tilt", "bow", "slew", "skew", "swing"):
+        assert getattr(fit, name) == pytest.approx(getattr(planted, name), rel=1e-6, abs=1e-10), name
+    assert fit.residual < 1e-12
+
+
+def test_step_fit_averages_white_noise():
+    planted = Parameters(gain=0.33, leak=5e-4, offset=0.5e-3, bow=-3e-3, slew=1e-3, white=2e-6)
+    generator = np.random.default_rng(17)
+    bits, voltages = simulate(STEP_INPUTS, VREFP, VREFN, planted, clocks=len(STEP_INPUTS), rng=generator)
+    fit = step_fit(voltages, bits, STEP_INPUTS, VREFP, VREFN)
+
+    # 2 uV a clock over 48 clocks leaves the law within a few of its own standard errors
+    assert fit.gain == pytest.approx(planted.gain, rel=1e-4)
+    assert fit.offset == pytest.approx(planted.offset, abs=3e-6)
+    assert fit.leak == pytest.approx(planted.leak, abs=1e-4)
+    assert fit.residual == pytest.approx(planted.white, rel=0.5)
+
+
+def test_one_step_error_is_zero_on_the_model_itself():
+    bits, voltages = simulate(STEP_INPUTS, VREFP, VREFN, BOWED, clocks=len(STEP_INPUTS))
+    fit = step_fit(voltages, bits, STEP_INPUTS, VREFP, VREFN)
+    refitted = Parameters(gain=fit.gain, leak=fit.leak, offset=fit.offset - BOWED.droop / fit.gain, tilt=fit.tilt,
+                          bow=fit.bow, slew=fit.slew, skew=fit.skew, swing=fit.swing, droop=BOWED.droop,
+                          threshold=BOWED.threshold)
+    for fraction in (0.1, 0.5, 0.9):
+        bits, voltages = simulate(level(fraction), VREFP, VREFN, BOWED, CLOCKS)
+        errors = step_errors(voltages, bits, level(fraction), VREFP, VREFN, refitted)
+        assert len(errors) == CLOCKS
+        assert np.max(np.abs(errors)) < 1e-12
+
+        # transistors 20 uV off the law come back as 20 uV at every clock
+        bits, voltages = simulate(level(fraction), VREFP, VREFN, replace(BOWED, offset=BOWED.offset + 20e-6), CLOCKS)
+        errors = step_errors(voltages, bits, level(fraction), VREFP, VREFN, refitted)
+        assert errors == pytest.approx(np.full(CLOCKS, 20e-6), rel=1e-6)
+
+
+def test_held_share_takes_the_orbit_out_of_the_estimate():
+    # with only a leak and a swing, the estimate less the held terms is exact at every input
+    planted = Parameters(leak=3e-3, swing=0.05)
+    for fraction in (0.05, 0.1, 0.5, 0.75, 0.9):
+        result = convert(level(fraction), VREFP, VREFN, planted, CLOCKS)
+        assert abs(result.estimate() - fraction) > 1e-7
+        bits, voltages = simulate(level(fraction), VREFP, VREFN, planted, CLOCKS)
+        share = held_share(voltages, bits, level(fraction), VREFP, VREFN, planted)
+        corrected = (np.sum(bits) + (voltages[-1] - voltages[0] - share) / (planted.gain * SPAN)) / CLOCKS
+        assert corrected == pytest.approx(fraction, abs=1e-12)
 
 
 def test_droop_fit_recovers_planted_droop():
@@ -316,6 +389,11 @@ BITS = [0, 0, 1, 0]
     ((VOLTAGES, BITS, None, VREFP, VREFN), "vin is missing"),
     ((VOLTAGES, BITS, 0.55, VREFN, VREFP), "vrefp 0.4 V is not above vrefn 0.8 V"),
     (([[0.0, 1.0]] * 5, BITS, 0.55, VREFP, VREFN), r"voltages must be one-dimensional, not of shape \(5, 2\)"),
+    ((VOLTAGES, BITS, 0.55, VREFP, VREFN), "the run holds 1 input levels: at least 3"),
+    ((VOLTAGES, BITS, [0.45, 0.55, 0.65, 0.65], VREFP, VREFN), "4 clocks are too few for the 8 terms"),
+    ((VOLTAGES, BITS, [0.45, 0.55], VREFP, VREFN), "vin has 2 values where 4 are needed"),
+    ((np.zeros(17), [0, 1] * 8, np.repeat([0.45, 0.55, 0.65], [6, 5, 5]), VREFP, VREFN),
+     "does not separate the terms"),
 ])
 def test_step_fit_rejects_garbled_input(arguments, message):
     with pytest.raises(ValueError, match=message):

@@ -231,8 +231,8 @@ def step_fit(voltages, bits, vin, vrefp, vrefn):
     """Return the step law of a run of K clocks by least squares, with its rms residual in input volts.
 
     voltages holds V_0..V_K, bits holds b_1..b_K, and vin is one level or the input of each clock. The
-    offset takes in droop and charge injection. The run must hold at least three input levels and both
-    references at each, so that every term of the law is seen on its own.
+    offset takes in droop and charge injection. The run must hold both references and at least three input
+    levels, so that every term of the law is seen on its own.
     """
     bits = bit_array("bits", bits)
     voltages = array("voltages", voltages, len(bits) + 1)

@@ -24,8 +24,9 @@ class MeasureError(ValueError):
 class Conversion:
     """Bits of clocks 1..N, the final integrator voltage V_N and the bench inputs.
 
-    voltages holds V_0..V_N where the measurement read them, and holds holds the change of V across the p1
-    of clocks 1..N; both are empty for a model's conversion.
+    voltages holds V_0..V_N at the foot of the rising edges that start clocks 1..N+1, edges holds those
+    edges' times, and held holds V at the end of the hold (p1) of those clocks, where the run reaches it.
+    All three are empty for a model's conversion.
     """
 
     bits: np.ndarray
@@ -36,7 +37,8 @@ class Conversion:
     period: float = float("nan")
     supply: float = float("nan")
     voltages: tuple = ()
-    holds: tuple = ()
+    edges: tuple = ()
+    held: tuple = ()
 
     @property
     def clocks(self):
@@ -68,6 +70,13 @@ class Conversion:
     def offset_mv(self, gain=1 / 3):
         return 1000 * (self.estimate(gain) - self.ideal) * self.span
 
+    @property
+    def holds(self):
+        """Return the change of V across the hold of each clock 1..N."""
+        if len(self.held) < self.clocks or len(self.voltages) < self.clocks:
+            raise MeasureError("the conversion holds no integrator voltages")
+        return np.array(self.held[:self.clocks]) - np.array(self.voltages[:self.clocks])
+
     def departures(self, gain=1 / 3):
         """Return each p2 step V_k - V_(k-1) less the step g (vin - vref) that its bit asks for."""
         if len(self.voltages) != self.clocks + 1:
@@ -80,8 +89,6 @@ def loop_report(conversions, gain=1 / 3):
     """Print the largest p1 hold and p2 step departure of the conversions, in mV, and the clocks where they fell."""
     holds, steps = [], []
     for conversion in conversions:
-        if len(conversion.holds) != conversion.clocks:
-            raise MeasureError("a conversion holds no p1 changes")
         hold = np.abs(conversion.holds)
         step = np.abs(conversion.departures(gain))
         holds.append((hold.max(), int(hold.argmax()) + 1, conversion.ideal))
@@ -219,21 +226,22 @@ def read_conversion(vectors, clocks=128):
         voltages.append(float(np.interp(near[-1], time, outn) - np.interp(near[-1], time, outp)))
     final = voltages[-1]
 
-    # read V at the shoulder of each falling edge, where p1 still holds
+    # read V at the shoulder of each falling edge, where the hold ends
     shoulders = crossings(time, clk, (1 - FOOT) * supply, -1)
-    holds = []
-    for k in range(clocks):
-        near = shoulders[(shoulders > edges[k]) & (shoulders < edges[k + 1])]
+    held = []
+    for k, edge in enumerate(edges):
+        near = shoulders[(shoulders > edge) & (shoulders < edge + period)]
+        if len(near) == 0 and k == clocks:
+            break
         if len(near) != 1:
             raise MeasureError(f"clock {k + 1} has {len(near)} falling edges at {1 - FOOT:g} of the supply")
-        held = float(np.interp(near[0], time, outn) - np.interp(near[0], time, outp))
-        holds.append(held - voltages[k])
+        held.append(float(np.interp(near[0], time, outn) - np.interp(near[0], time, outp)))
 
     inputs = [average(time, values, edges[0], edges[-1]) for values in (vin, vrefp, vrefn)]
     if inputs[1] <= inputs[2]:
         raise MeasureError(f"vrefp {inputs[1]:.4f} V is not above vrefn {inputs[2]:.4f} V")
     return Conversion(bits, final, *inputs, period=period, supply=supply, voltages=tuple(voltages),
-                      holds=tuple(holds))
+                      edges=tuple(float(edge) for edge in edges), held=tuple(held))
 
 
 def worst_error(results, targets=(0.1, 0.5, 0.9), tolerance=0.005):

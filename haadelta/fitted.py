@@ -10,7 +10,7 @@ import numpy as np
 
 from . import model
 from .bitstream import FOOT, MeasureError, crossings, read_conversion, signal, worst_error
-from .noise import NoiseError, ota_devices, read_spectra, sampled_ktc
+from .noise import NoiseError, network_ktc, ota_devices, read_spectra
 from .raw import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,38 +83,22 @@ def netlists():
 
 # Block benches
 
-def clock_edges(vectors, conversion):
-    """Return the rising clock edges that start clocks 1..N+1."""
-    time, clk, reset = (signal(vectors, name) for name in ("time", "clk", "reset"))
-    rising = crossings(time, clk, conversion.supply / 2, +1)
-    fall = crossings(time, reset, conversion.supply / 2, -1)[0]
-    start = int(np.argmin(np.abs(rising - fall)))
-    return rising[start:start + conversion.clocks + 1]
-
-
 def clock_inputs(vectors, conversion):
     """Return vin in the middle of p1 of each clock 1..N, where Cs samples it."""
-    edges = clock_edges(vectors, conversion)[:-1]
+    edges = np.array(conversion.edges[:-1])
     return np.interp(edges + conversion.period / 4, signal(vectors, "time"), signal(vectors, "vin_src"))
 
 
-def held_voltages(vectors, conversion):
+def held_voltages(conversion):
     """Return the integrator voltages at the end of the hold of clocks 1..N+1, just before p2 starts.
 
     A step that slews is still settling when the next clock's hold begins (0.7 mV at tt in the fast range
     after each step towards vrefp at 7% of span), so V_k is read at the end of that hold, where the step
     law needs no memory of the step before.
     """
-    time, clk = signal(vectors, "time"), signal(vectors, "clk")
-    voltage = signal(vectors, "outn") - signal(vectors, "outp")
-    tops = crossings(time, clk, (1 - FOOT) * conversion.supply, -1)
-    ends = []
-    for edge in clock_edges(vectors, conversion):
-        later = tops[(tops > edge) & (tops < edge + conversion.period)]
-        if len(later) == 0:
-            raise MeasureError(f"no falling clock edge within a period of the rising edge at {edge * 1e6:.4f} us")
-        ends.append(later[0])
-    return np.interp(ends, time, voltage)
+    if len(conversion.held) != conversion.clocks + 1:
+        raise MeasureError(f"the run holds {len(conversion.held)} ends of hold, {conversion.clocks + 1} are needed")
+    return np.array(conversion.held)
 
 
 def measure(path, clocks):
@@ -122,7 +106,7 @@ def measure(path, clocks):
     try:
         vectors = read_raw(path)
         conversion = read_conversion(vectors, clocks)
-        return conversion, clock_inputs(vectors, conversion), held_voltages(vectors, conversion)
+        return conversion, clock_inputs(vectors, conversion), held_voltages(conversion)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 
@@ -164,8 +148,8 @@ def noise(directory, rate):
     band = (frequency >= rate / 1024 / 100) & (frequency <= rate / 2)
     white_density, flicker = model.noise_fit(frequency[band], np.sqrt(baseband[band]))
 
-    # kT/C of both halves in both phases
-    variance = 4 * sampled_ktc(sampling) + sampled + white_density * rate / 2
+    # kT/C of both halves, left at the end of p1 and of p2
+    variance = network_ktc(sampling) + network_ktc(ota) + sampled + white_density * rate / 2
     return float(np.sqrt(variance)), flicker
 
 

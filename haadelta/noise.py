@@ -58,11 +58,6 @@ def network_ktc(vectors, blocks=BLOCKS):
     return integrate(frequency, np.sum(squared, axis=0))
 
 
-def sampled_ktc(vectors):
-    """Return the variance that the p1 network leaves on one Cs, half of that across both."""
-    return network_ktc(vectors) / 2
-
-
 def ota_devices(ota, rate, blocks=BLOCKS):
     """Return the frequency and, for each device of blocks in the OTA plot, its white variance sampled each
     clock (its output noise above half the rate) and its density squared referred to the OTA's input."""

@@ -2,8 +2,7 @@
 import numpy as np
 import pytest
 
-from haadelta.noise import (BOLTZMANN, NoiseError, device_spectra, estimate, filter_power, instance, network_ktc,
-                             sampled_ktc)
+from haadelta.noise import BOLTZMANN, NoiseError, device_spectra, estimate, filter_power, instance, network_ktc
 
 RATE = 64e3
 CLOCKS = 1024
@@ -43,7 +42,6 @@ def test_network_ktc_of_an_rc():
     frequency = np.logspace(-1, 12, 2001)
     vectors = rc_vectors(frequency, 200e-15)
     assert network_ktc(vectors) == pytest.approx(BOLTZMANN * KELVIN / 200e-15, rel=0.01)
-    assert sampled_ktc(vectors) == pytest.approx(network_ktc(vectors) / 2)
     with pytest.raises(NoiseError):
         network_ktc(vectors, blocks=("xota", "xnet", "rin"))
 

@@ -5,7 +5,7 @@ import sys
 from fractions import Fraction
 from pathlib import Path
 
-from .bitstream import MeasureError, load, worst_error
+from .bitstream import MeasureError, load, loop_report
 from .decimation import TAPS, decimate
 from .noise import NoiseError, report
 from .raw import RawFileError
@@ -30,21 +30,6 @@ def positive_integer(text):
     return value
 
 
-def density(directory, clocks):
-    files = sorted(directory.glob("input_*.raw"))
-    if not files:
-        raise MeasureError(f"{directory}: no input_*.raw files")
-    results = []
-    for path in files:
-        print(f"reading {path}", flush=True)
-        conversion = load(path, clocks)
-        results.append((conversion.ideal, conversion.error_pct))
-        print(f"input {100 * conversion.ideal:.1f}%: {conversion.ones} ones of {clocks}, "
-              f"error {conversion.error_pct:+.2f}% of span", flush=True)
-    print(f"error_pct = {worst_error(results):.4f}")
-    print(f"span_error_pct = {max(abs(error) for _, error in results):.4f}")
-
-
 def convert(directory, clocks, gain):
     path = directory / "convert.raw"
     print(f"reading {path}", flush=True)
@@ -55,6 +40,7 @@ def convert(directory, clocks, gain):
     print(f"density_pct = {100 * conversion.density:.4f}")
     print(f"estimate_pct = {100 * conversion.estimate(gain):.4f}")
     print(f"estimate_error_pct = {100 * (conversion.estimate(gain) - conversion.ideal):.4f}")
+    loop_report([conversion], gain)
 
 
 def frame(directory, gain):
@@ -67,6 +53,7 @@ def frame(directory, gain):
     print(f"density_pct = {100 * conversion.density:.4f}")
     print(f"estimate_pct = {100 * conversion.estimate(gain):.4f}")
     print(f"decimated_pct = {100 * word / 2**18:.4f}")
+    loop_report([conversion], gain)
 
 
 def offset(directory, clocks, gain):
@@ -76,6 +63,7 @@ def offset(directory, clocks, gain):
     print(f"input {1000 * conversion.vin:.2f} mV: {conversion.ones} ones of {clocks}, "
           f"final integrator voltage {1000 * conversion.final:+.3f} mV", flush=True)
     print(f"offset_mv = {conversion.offset_mv(gain):.4f}")
+    loop_report([conversion], gain)
 
 
 def noise(directory, rate):
@@ -96,7 +84,7 @@ def noise(directory, rate):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m haadelta",
                                      description="Measure the modulator bitstream in ngspice raw files.")
-    parser.add_argument("bench", choices=("density", "convert", "frame", "offset", "noise"))
+    parser.add_argument("bench", choices=("convert", "frame", "offset", "noise"))
     parser.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="folder of the raw files (default $SIGNOFF_DIR)")
     parser.add_argument("--clocks", type=positive_integer, default=128, help="clocks after reset (default 128)")
@@ -108,9 +96,7 @@ def main(arguments=None):
 
     directory = Path(options.directory)
     try:
-        if options.bench == "density":
-            density(directory, options.clocks)
-        elif options.bench == "convert":
+        if options.bench == "convert":
             convert(directory, options.clocks, options.gain)
         elif options.bench == "frame":
             frame(directory, options.gain)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .bitstream import FOOT, MeasureError, crossings, read_conversion, signal, worst_error
+from .bitstream import MeasureError, loop_report, read_conversion, signal, worst_error
 from .noise import NoiseError, network_ktc, ota_devices, read_spectra
 from .raw import RawFileError, read_raw
 
@@ -192,6 +192,7 @@ def density(directory):
         raise BenchError(f"{folder}: {len(conversions)} conversions, not 5")
     print(f"error_pct = {worst_error([(c.ideal, c.error_pct) for c in conversions]):.4f}")
     print(f"span_error_pct = {max(abs(c.error_pct) for c in conversions):.4f}")
+    loop_report(conversions)
 
     # model against the transistors at 10, 50 and 90% of span
     parameters = fit(directory, with_noise=False)

@@ -26,31 +26,33 @@ def figures(text):
     return re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)
 
 
-def test_density():
-    result = run("density", str(CASES / "density"), "--clocks", "8")
-    assert result.returncode == 0
-    assert "input 90.4%: 7 ones of 8, error -2.90% of span" in result.stdout
-    assert figures(result.stdout) == [("error_pct", "2.9000"), ("span_error_pct", "4.8000")]
-
-
-@pytest.mark.parametrize("gain, offset", [(None, "5.0000"), ("1/2", "3.3333")])
-def test_offset_from_signoff_dir(gain, offset):
+@pytest.mark.parametrize("gain, offset, step", [(None, "5.0000", "1.6667"), ("1/2", "3.3333", "35.0000")])
+def test_offset_from_signoff_dir(gain, offset, step):
+    # the case integrates vin plus 5 mV with a gain of 1/3, so each step is 1/3 of 5 mV off at that gain,
+    # and at a stated gain of 1/2 each is also off by a sixth of the 0.2 V between vin and its reference
     result = run("offset", "--clocks", "8", *(["--gain", gain] if gain else []), directory=CASES / "offset")
     assert result.returncode == 0
-    assert figures(result.stdout) == [("offset_mv", offset)]
+    assert figures(result.stdout) == [("offset_mv", offset), ("hold_mv", "0.0000"), ("step_mv", step)]
+
+
+def test_convert_prints_the_loop_check(tmp_path):
+    (tmp_path / "convert.raw").write_bytes((CASES / "glitch/input_60.raw").read_bytes())
+    result = run("convert", str(tmp_path), "--clocks", "8")
+    assert result.returncode == 0
+    assert ("hold_mv", "20.0000") in figures(result.stdout)
+    assert ("step_mv", "20.0000") in figures(result.stdout)
 
 
 @pytest.mark.parametrize("bench, setup, message", [
     ("offset", None, "cannot read raw file"),
-    ("density", None, "no input_\\*.raw files"),
-    ("density", "truncate", "truncated"),
+    ("convert", "truncate", "truncated"),
     ("offset", "default clocks", "129 are needed"),
     ("frame", "short frame", "1024 are needed"),
 ])
 def test_failure_exits_non_zero(tmp_path, bench, setup, message):
     source = CASES / "offset/offset.raw"
     if setup == "truncate":
-        (tmp_path / "input_50.raw").write_bytes(source.read_bytes()[:-100])
+        (tmp_path / "convert.raw").write_bytes(source.read_bytes()[:-100])
     if setup == "default clocks":
         (tmp_path / "offset.raw").write_bytes(source.read_bytes())
     if setup == "short frame":

@@ -203,7 +203,7 @@ def density(directory):
         result = model.convert(conversion.vin, conversion.vrefp, conversion.vrefn, parameters, clocks=128)
         difference = 100 * (result.estimate() - conversion.estimate())
         worst.append(abs(difference))
-        print(f"input {100 * conversion.ideal:.1f}%: transistors {conversion.ones} ones, estimate "
+        print(f"agreement at {100 * conversion.ideal:.1f}%: transistors {conversion.ones} ones, estimate "
               f"{100 * conversion.estimate():.4f}%; model {int(np.sum(result.bits))} ones, estimate "
               f"{100 * result.estimate():.4f}%; difference {difference:+.4f}% of span", flush=True)
     if len(worst) != 3:
@@ -231,7 +231,7 @@ def one_step(conversions, holds, parameters):
                                   parameters)
         means.append(float(np.mean(error)))
         errors.append(error)
-        print(f"input {100 * conversion.ideal:.1f}%: one-step error of the model {1e6 * means[-1]:+.2f} uV mean, "
+        print(f"one-step error at {100 * conversion.ideal:.1f}%: {1e6 * means[-1]:+.2f} uV mean, "
               f"{1e6 * np.sqrt(np.mean(error**2)):.2f} uV rms, {1e6 * np.max(np.abs(error)):.2f} uV at most over "
               f"{conversion.clocks} clocks", flush=True)
     if len(means) != 3:

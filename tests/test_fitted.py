@@ -92,7 +92,7 @@ def test_one_step_error_reads_a_planted_offset(capsys):
     conversions += model_conversions(replace(PLANTED, offset=PLANTED.offset + 50e-6), (0.9,))
     fitted.one_step(conversions, [conversion.voltages for conversion in conversions], PLANTED)
     output = capsys.readouterr().out
-    assert "input 90.0%: one-step error of the model +50.00 uV mean" in output
+    assert "one-step error at 90.0%: +50.00 uV mean" in output
     figures = printed_figures(output)
     assert float(figures["step_error_uv"]) == pytest.approx(50, abs=1e-3)
     assert float(figures["step_error_rms_uv"]) == pytest.approx(np.sqrt((2 * 20**2 + 50**2) / 3), abs=1e-3)

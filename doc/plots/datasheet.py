@@ -174,9 +174,9 @@ def save(fig, name):
 # Density error
 
 def read_density(run):
-    """Return input and error in % of span, and the clocks, of one density post log."""
-    path = run.folder / "post.log"
-    text = run.text("post.log")
+    """Return input and error in % of span, and the clocks, of one density command log."""
+    path = run.folder / "command.log"
+    text = run.text("command.log")
     lines = DENSITY_LINE.findall(text)
     if not lines:
         raise InputError(f"{path}: no line 'input P%: N ones of M, error E% of span'")

@@ -149,19 +149,20 @@ The verdict is SIGNOFF PASS: all 18 rows of the locked limits are met in that ru
 haadelta/model.py is a behavioural model of the incremental loop. Each clock k decides the bit on the held integrator voltage and then integrates one charge step:
 
     b_k = [V_(k-1) > threshold]
-    V_k = (1 - leak) V_(k-1) + gain (vin + offset + noise_k - vref(b_k)) + droop
+    q_k = vin - vref(b_k),  d = vin - (vrefp + vrefn)/2
+    V_k = V_(k-1) - leak V_(k-1) + gain [q_k (1 + slew |q_k| + skew q_k + swing V_(k-1))
+                                         + offset + tilt d + bow d^2 + noise_k] + droop
 
-noise_k holds the white noise of kT/C and the sampled OTA noise, from seeded numpy generators, and a seeded 1/f sequence for the OTA's flicker noise. The two command benches of signoff/haadelta.toml fit every parameter at the corner being judged, from block benches that they simulate themselves through the corner's netlists:
+The terms in q_k carry the OTA's slewing on large steps, swing the change of the step with the output, and tilt and bow an offset that moves with the input. noise_k holds the white noise of kT/C and the sampled OTA noise, from seeded numpy generators, and a seeded 1/f sequence for the OTA's flicker noise. The density and snr benches of signoff/haadelta.toml fit every parameter at the corner being judged, from block benches that they simulate themselves through the corner's netlists:
 
 | Parameter | Block bench | Fit |
 |---|---|---|
-| leak | benches/ota_gain.sp, the OTA with its integrator load | (Ci + Cs + Cp)/(Ci A) from the gain A at zero output |
-| gain, offset | benches/step.sp, twelve clocks of the modulator at 30% of span | least squares of V_k - (1 - leak) V_(k-1) on the reference taken |
+| gain, leak, offset, tilt, bow, slew, skew, swing | benches/step.sp, 48 clocks of the modulator with vin held at 93, 7, 31 and 69% of span | least squares of each step, with V read at the end of each hold |
 | droop | benches/droop.sp, the integrator held in p1 for one slow-range period | slope of the held voltage times the clock period |
 | threshold | benches/comparator_offset.sp, an input staircase into the comparator | trip point |
-| white, flicker | benches/noise.sp, .noise of the sampling network and of the OTA in p2 | kT/C of both halves in both phases plus the sampled OTA noise, and W + K/f fitted below half the clock rate |
+| white, flicker | benches/noise.sp, .noise of the network held in p1 and in p2 | kT/C of both halves at the end of each phase plus the sampled OTA noise, and W + K/f fitted below half the clock rate |
 
-The agreement bench then runs the transistor modulator at 10, 50 and 90% of span over 128 clocks and prints the largest difference of the two corrected estimates. The snr bench converts 100 DC inputs from 5 to 95% of span over one 1024-clock frame each, decimates them with the logic's triangular filter, fits a straight line and prints the SNR against a uniform input over the span. Each run prints its fitted parameters and which blocks were extracted.
+The density bench converts 5, 10, 50, 90 and 95% of span on transistors over 128 clocks. From the conversions at 10, 50 and 90% it prints the largest difference of the model's and the transistors' corrected estimates (agreement_pct) and the model's one-step error: the transistors' step less the model's step from the same held voltage and bit, referred to the input, as its mean at each input and its rms. The largest mean is the project row step_error, because it does not depend on the orbit into which a simple fraction of the span locks. The bench also prints, unjudged, the straight-line residual of the five corrected estimates with the leak and swing taken out along the recorded trajectory. The snr bench converts 100 DC inputs from 5 to 95% of span over one 1024-clock frame each, decimates them with the logic's triangular filter, fits a straight line and prints the SNR against a uniform input over the span. Each run prints its fitted parameters and which blocks were extracted.
 
 ## Getting started
 
@@ -182,13 +183,15 @@ Two commands set everything up on a fresh machine. The first converts one DC inp
 | `make frame VIN=0.6` | one 1024-clock frame on transistors, its density, estimate and decimated word (about an hour) |
 | `make plots RUN=build/signoff/haadelta` | the datasheet plots from a signoff run's folder and the layout pictures; it installs matplotlib into the venv first |
 | `make mismatch` | the comparator's trip point and the DDA's common-mode error over 20 mismatch samples, printed and not judged |
-| `signoff sim signoff/haadelta.toml clock_edges --corner ff_1p08V_85C --at range=0 --at vin=0.5731 --at tedge=0.5e-9,5e-9` | one conversion with slow and fast edges on the clock pin |
+| `signoff sim signoff/haadelta.toml clock_edges --corner ff_1p08V_85C --at range=0 --at vin=0.5731 --at rclk=100 --at tedge=0.5e-9,5e-9` | one conversion with the clock pin driven from a source through rclk, with slow and fast edges |
+| `make drivers` | four inputs with the clock pin driven from buffers and from a source through 100 Ohm to 1 kOhm with 1 to 5 ns edges, in the slow range at ff_1p08V_85C and ss_1p08V_m40C and the fast range at ss_1p08V_m40C, outside CI (doc/design_notes.md records the results) |
+| `signoff sim signoff/haadelta.toml cost --corner tt_1p20V_27C --at range=1 --at vin=0.6028` | 17 clocks, whose run.log gives the solver's iterations and time points, the deck on which the conversion's cost is measured |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit a file: bias, ota, cmfb, comparator, clockgen, dacsel, tgate, inverter and the top, modulator |
+| circuits/ | one subcircuit a file: bias, ota, cmfb, comparator, clockgen, dacsel, tgate, inverter, nor2, the switched-capacitor network and the top, modulator |
 | layout/ | Magic Tcl scripts of the OTA, the DDA and the comparator |
 | benches/ | ngspice decks, one for each figure, the block benches and the crossings configuration |
 | haadelta/ | Python: raw-file reading, bitstream measurement, the noise estimate, the behavioural model and its fitted benches, the decimator's reference model and the scripts of its benches |

@@ -29,10 +29,23 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 ## Clock generator
 
 - The first generator set its gap with L = 4 um inverters into MOS-gate loads. Its gap was 11.8 ns at tt, it was 64 of the modulator's MOS devices, and its slow edges took a third of the CPU of a conversion. One long transient stopped where the output of its L = 2 um delay inverter was kicked from 1.26 to 1.35 V, above the supply, by the squaring inverter behind it. The generator is now two NOR gates, each followed by four minimum-width delay inverters of L = 0.5 um that drive only their twins, and a chain of four phase drivers (44 devices). The gap is 0.82 ns at tt and 0.55 ns at ff_1p32V_m40C (clockgen_check), the same with 0.5 ns and 5 ns input clock edges, and p1d follows p1 by 0.17 ns at tt. Minimum-length delay stages gave only 0.29 ns at tt and 0.19 ns at ff_1p32V_m40C.
+- The second generator (two NOR gates, four L = 0.5 um delay inverters and a chain of four phase drivers a side) put about 20 gate transitions in series at each clock edge, and each costs the simulator about eight accepted time points. A profile of the cost bench (17 clocks at 50.7% of span, tt_1p20V_27C, fast range) attributed 41% of the accepted points to the generator, 11% to the network's switches, 9% each to the comparator, the feedback select and the OTA. The gap is now one ramp a side: a 0.3/2.2 um inverter driven by p2db (or p1db) discharges about 10 fF of MIM capacitance, and the request NOR squares the ramp. p1d is NAND(p1b, p1db), so it rises beside p1 and falls two gates after it. The generator has 36 MOS devices and two capacitors. Its least gap is 0.92 ns at tt and 0.54 ns at ff_1p32V_m40C, the same within 4 ps with 0.5 and 5 ns input edges, and p1d follows p1 by 0.21 ns at tt (clockgen_check at every corner in both ranges). The crossings (benches/crossings.toml) gave least gaps of 0.59 to 1.48 ns with no stop.
+- Cheaper generators were tried on the cost bench and not kept. With the gap set by the NOR's own slow pull-up (19 to 21% fewer iterations), p1b fell in 330 to 370 ps against 115 ps, and a keeper or a squaring stage brought that only to 190 ps. Driving the left-plate phases in the same gate levels as the right-plate ones (24% fewer) opened the left plate's PMOS before the right plate's NMOS, and the 17-clock estimate moved by 0.32% of span.
+- The comparator is now clocked by pc = NOR(p2, rst), so it decides in the gap once p2 has opened and the charge on Ci is fixed, and its cascade runs beside the p1 drivers instead of after them. A feedback select whose two outputs each come one gate after p2d and p2db (a NAND and a NOR a side, with p2db as a new port) saved only 1% and was not kept.
+
+| Cost bench (benches/cost.sp), tt_1p20V_27C, fast range, 19.2 periods | Newton iterations | Accepted points a clock | Iterations a point | Seconds a clock | Estimate |
+|---|---|---|---|---|---|
+| previous netlists, with reset clearing the bit latch | 50,907 | 581 | 3.28 | 2.81 | 50.7108% |
+| ramp generator | 43,440 | 487 | 3.29 | 2.34 | 50.7184% |
+| comparator clocked by NOR(p2, rst) | 41,055 | 468 | 3.28 | 1.75 | 50.7168% |
+| (not kept) reltol = 2.5e-4 on the previous netlists | 37,537 | 418 | 3.40 | 1.86 | 50.7111% |
+| (not kept) trtol = 10 on the previous netlists | 46,546 | 516 | 3.35 | 2.27 | 50.7111% |
+
+Accepted points are those written to the raw file; ngspice's own count of time points, which the iterations a point divide, includes the points that it rejected. Seconds are ngspice's analysis time, which moved by up to 15% between two runs of one netlist as the machine's load changed, so the iterations are the measure. With the ramp generator, 128-clock conversions at five inputs (6.7, 10.7, 50.7, 89.3 and 93.3% of span) in the fast range agreed with the previous netlists within 0.0076% of span at tt_1p20V_27C and 0.0036% at ss_1p08V_m40C, with the same counts of ones, and took 15.6% fewer iterations. Power at tt was unchanged (0.442 and 4.858 uW).
 
 ## Whole modulator
 
-- The operating point failed with every node at NaN. The set-reset latch that holds the bit is symmetric, so the operating point had no way to choose a state. The benches start the bit at 0 (.ic v(bit)=0); without it the latch may settle mid-rail (0.64 V at ff_1p32V_m40C), which the first p1 decision overwrites.
+- The operating point failed with every node at NaN. The set-reset latch that holds the bit is symmetric, so the operating point had no way to choose a state, and every deck needed .ic v(bit)=0; without it the latch could settle mid-rail (0.64 V at ff_1p32V_m40C). Reset now clears the latch through an NMOS on bit, twice the width of the latch's pull-up, and the comparator makes no decision in the reset clock, so the clear device never fights it. No bench sets an .ic on bit.
 - At ss_1p08V_m40C, a deck with the clock generator and the feedback select alone, or the whole modulator without node sets, lost its operating point: the first direct Newton iteration of the sparse solver gave NaN on every node, gmin and source stepping then failed, and the transient operating point left the integrator outputs at 0.29 V. The off devices at -40 C leave nodes between two of them (the NOR stacks) with well under 1e-13 S. Skipping that first iteration (option noopiter, so gmin stepping starts at once) converges at every corner in both ranges with no node sets, and the configuration sets it; the KLU solver converged too but breaks .noise. The benches' node sets are gone.
 - Long transients stopped with "timestep too small" at clock edges: 15 of the 50 density conversions of the first netlists. The configuration now puts 1 fF from every node to ground (cshunt = 1e-15), the least wiring that any drawn node has, the clock generator has fast edges, and the bench-driven nets have their drivers and line loads (benches/sources.spice, benches/clock.spice). The density matrix on these schematics then stopped in 2 of 50 conversions, both on a rising clock edge while the comparator regenerated from a near-zero input: ss_1p08V_85C in the fast range at 50% of span (58.111 us, 6 ns after the edge) and ff_1p32V_m40C in the slow range at 5% of span (1.89844 ms). In both, the last accepted points show the latch outputs still near mid-rail (0.37 to 0.47 V on the falling side) while the first buffer inverter and the set-reset latch input switched. The ff_1p32V_m40C stop came at the same instant with the KLU solver and with second-order Gear, so it is not the solver's pivoting, and 2 fF from every node ran it through. Twenty-four comparators held at inputs from 1 mV down to 1 pV for 20 clocks did not stop at either corner, so a near-zero input alone does not cause it. With chgtol = 2e-15 and the OTA, DDA and comparator extracted one device a finger, the matrix ran all 50 conversions with no stop, each at the ideal count (run of 2026-12-21). The model's step bench then stopped once, at ss_1p08V_m40C in the slow range with 0.52 V in, 6 ns after the clock edge inside the reset clock: the comparator was regenerating from a near-zero input (outa 0.544 V, outb 0.457 V) and both of its first buffer stages were at mid-rail. 2 fF from every node, reltol = 1e-4, chgtol = 1e-15, trtol = 1 or a maximum step of tclk/400 each ran that case through, and twenty inputs from 0.41 to 0.79 V over the first three clocks gave no stop with either 1 or 2 fF. As 0.1 fF had left 6 stops over the density matrix and 1 fF none, and 2 fF had also run the ff_1p32V_m40C stop above through, the configuration now puts 2 fF on every node, still no more than a drawn node carries; the model's snr bench then ran at all five corners in both ranges with no stop.
 - In a mismatch sample run with reltol = 1e-3, the held bit flipped when p1 fell. ngspice had stepped 0.4 ns across the whole p1 edge: its charge tolerance, chgtol, defaults to 10 fC, more than a logic node of a few fF holds, so the step control was blind on those nodes. On the present netlists reltol = 1e-3 (and 5e-4 with trtol = 20) again took one 0.65 ns step across the clock-edge cascade and showed the bit changing before the clock pin rose. reltol = 5e-4 gives the same 32 bits as 1e-4 and 2e-5 at 0.5731 V at tt in the fast range, with V_N of -20.003, -20.008 and -20.107 mV.
@@ -71,8 +84,16 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 - The CI run on 96bced5, with Cs of 300 fF, ended SIGNOFF PASS in 109 minutes, with the stretch met at all five corners (lowest 78.33 dB at ff_1p08V_85C), the noise row at 16.5 uV and no stopped transient. It is not kept, because the transistors lost linearity that the model does not see. The agreement row rose from 0.036% to 0.204% of span. At 10% of span the transistors' corrected estimate read 9.80% at tt_1p20V_27C in the slow range and at ff_1p32V_m40C in the fast range, against 10.02 and 10.03% with 200 fF. At tt_1p20V_27C in the slow range, every step towards vrefp at 10% of span (V from about +10 to -120 mV) ended 8 to 12 mV beyond its target and came back by about 9 mV in the next clock, a net -2 mV a step, while the steps at 50 and 90% of span stayed within 1 mV of the fitted line. At ss_1p08V_m40C in the fast range, 27 steps at 10% of span were off by up to 19 mV, and the step bench's fit itself moved (gain 0.340, offset -0.78 mV), so the model read 49.80% at 50% of span. With 200 fF, every step of the agreement runs at these corners, at ff_1p32V_m40C in the fast range and at ff_1p08V_85C in the slow range was within 0.5 mV. That step moves 108 fC with 300 fF against 72 fC; at the output branch's current (300 nA in the fast range, a sixteenth of it in the slow range) that charge takes about 360 of the 470 ns of p2 (5.8 of 7.5 us) to slew, by charge over current, not from a simulated slew time. The model's step bench converts at 30% of span, where the step is smaller, so the model SNR is blind to this error. Cs stays 200 fF. A larger Cs needs a larger output-branch current in both ranges, and doubling Cs would take about 480 of the 470 ns at the same current.
 - The figure that a run prints comes from one noise seed, and 100 inputs leave it a scatter of about a dB. The model was run again with seeds 1 to 8 on the parameters that the CI runs on 860d0a7 and 96bced5 fitted in the slow range. With 200 fF the corners' means were 77.3 to 78.1 dB (lowest seed 76.0 dB at ff_1p08V_85C). With 300 fF they were 77.7 dB at tt_1p20V_27C, 77.9 dB at ff_1p08V_85C and 78.9 to 80.9 dB at the other three (lowest seed 76.7 dB at tt_1p20V_27C). The stretch that the run on 96bced5 met with seed 1 was therefore within that scatter, not a margin.
 - The loop's own quantization error sets most of the rest. With the gain and offset that the run on 96bced5 fitted at tt_1p20V_27C in the slow range, and 1 nV a clock, the model reads 79.2 dB, about 13 uV on the 100-input grid; which inputs fall near a tie moves with the gain and offset of each corner (81.2 dB at ff_1p32V_m40C with 200 fF). In that run the .noise bench gave 239 uV a clock of kT/C and 158 uV of sampled OTA noise there. With the white noise cut to 168 uV a clock, about the OTA's share alone, as if Cs were infinite, the model still read 78.0 to 79.2 dB over the eight seeds (mean 78.7 dB). A stretch met at every seed therefore needs less OTA noise in the slow range as well as a larger Cs, and a larger Cs needs more output-branch current in both ranges (above). No further attempt was made.
+- The model was linear in vin and fitted its gain and offset from twelve clocks at 30% of span. At ff_1p32V_m40C in the slow range each conversion's own step law had an offset of +30, +6, -23 and -30 uV a step at 5, 50, 72.5 and 95% of span, which the snr row could not see. The step bench now holds vin at 93, 7, 31 and 69% of span for 13, 15, 10 and 10 clocks in one transient, and the law has an offset that tilts and bows with the input, a slew and a skew term in the charge q = vin - vref, a swing term in V_(k-1) and the leak, all fitted by least squares; no capacitance is held in the Python. At tt_1p20V_27C in the fast range the fit gave a gain of 0.333279, a leak of 7.67e-5, and slew and skew that together take 399 uV off a 7% step towards vrefp.
+- A step that slews towards vrefp is still settling when the next hold begins: about 0.74 mV of it comes back within a tenth of a period after the next edge. A law fitted on voltages read at the foot of the rising edge left 186 uV rms of residual and read 68.27 dB of SNR, because each step then depended on the one before. The step fit and the one-step error read V at the end of each hold instead, where the fitted dependence on the step before is about zero.
+- When the comparator decides on a V within about 0.2 mV of its threshold, the following large step's error doubles (-145 against -73 uV at 7% of span). At 10% of span the loop lands near zero every ten clocks, so this sets most of the -6.1 uV mean one-step error there, and that figure still depends a little on the orbit.
+- With the fitted law, the snr bench at ff_1p32V_m40C in the slow range read 74.8 dB (seeds 2 and 3: 74.1 and 75.8 dB), against 77.98 dB in the last CI run with the linear model. The noiseless model's line error there is -50 uV at 5% and +35 uV at 95% of span, an extrapolation of the law from 7 and 93%.
 
 ## Measurement
 
 - The datasheet plot script stopped on the CI run's values.csv, because it took every row and the offset row holds two values at one place (mean less and plus 3 sigma). It now reads only the power rows, the only ones it plots from that file.
 - The first noise estimate read 48 uV at tt and 85 C. It referred the OTA's sampled noise through the output divided by g, which counts the output's noise as charge. The charge that Cs carries away holds Cs times the noise across it, so the bench now takes .noise across the right plates of both Cs, which is already input-referred and includes the band limit of the p2 switches. The summing node itself overstated the cascodes' share, whose noise lies above that band.
+- The loop benches used a hand copy of the switched-capacitor network (one Ci, an 80 fF Cp, 4 fF for the comparator, 1 GOhm across Ci), and a trial once scaled Cs in the modulator but not in the noise bench. The network is now one subcircuit, circuits/network.spice, which the modulator and the stability, noise and ota_gain benches instantiate. The cost bench gave the same bits, V_N and iteration count with the modulator split this way.
+- The old noise bench counted the OTA input gate twice, once in the 80 fF Cp that stood for it and again as the real gate on the same node. An AC probe of the summing node in p2 at tt and 85 C gave 52 fF (slow range) and 61 fF (fast range) of gate and 26 fF of network beyond Cs and Ci, so Cp is 78 and 88 fF and the feedback factor 0.683 and 0.676, against 0.634 and 0.629 in the old bench.
+- The p2 kT/C had been taken as equal to p1's. Simulated with the network held in p2, it is 0.64 to 0.71 of p1's variance (7.35 against 8.89 uV at ff_1p08V_85C in the slow range), and the noise row fell by 0.3 to 0.7 uV at every corner; the model's white noise now sums the simulated p1 and p2 kT/C.
+- The stability bench breaks each loop with a 0 V source and a current source beside it, and takes the loop gain from a voltage and a current injection (double injection), so the OTA gates stay on the summing nodes and the DDA gates on the outputs. On a test loop the result matched the true loop gain, where voltage injection alone was 1.67 times off; on the network, voltage injection alone read 85.9 deg for the differential margin in p1 against 71.9 deg. With the real network the common-mode margin fell from 64.3 to 61.5 deg at tt_1p20V_27C in the slow range, below the 70 deg design target at three corners in that range (61.5, 62.3 and 66.2 deg). The row holds, but with 1.5 deg of margin.

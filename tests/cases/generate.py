@@ -29,6 +29,35 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time!r} {value!r}" for time, value in points) + ")"
 
 
+def bit_wave(bits, voltages, period, supply):
+    """Return the PWL points of bit, which changes just after each rising edge, in clock N+1 too."""
+    final_bit = 1 if voltages[-1] > 0 else 0
+    points = [(0.0, 0.0)]
+    level = 0
+    for k, bit in enumerate(bits + [final_bit], start=1):
+        if bit != level:
+            points += [(k * period + EDGE, level * supply), (k * period + 2 * EDGE, bit * supply)]
+            level = bit
+    return points
+
+
+def integrator_wave(voltages, period, moves=None):
+    """Return the PWL points of V, which integrates in the low half of each clock.
+
+    moves maps a clock k to a change of V in the middle of its p1.
+    """
+    moves = moves or {}
+    points = [(0.0, 0.0)]
+    for k in range(1, len(voltages)):
+        held = voltages[k - 1] + moves.get(k, 0.0)
+        if k in moves:
+            middle = k * period + period / 4
+            points += [(middle, voltages[k - 1]), (middle + EDGE, held)]
+        start = k * period + period / 2 + EDGE
+        points += [(start, held), (start + EDGE, voltages[k])]
+    return points
+
+
 def deck(name, vin, period, clocks, supply, offset, ascii=False, glitch=None):
     """Write one deck whose run holds a reset clock, clocks 1..N and a quarter clock more.
 
@@ -42,24 +71,10 @@ def deck(name, vin, period, clocks, supply, offset, ascii=False, glitch=None):
         moves[clock] = volts
         voltages = voltages[:clock] + [value + volts for value in voltages[clock:]]
 
-    # change the bit just after the rising edge, in clock N+1 too
-    final_bit = 1 if voltages[-1] > 0 else 0
-    bit_points = [(0.0, 0.0)]
-    level = 0
-    for k, bit in enumerate(bits + [final_bit], start=1):
-        if bit != level:
-            bit_points += [(k * period + EDGE, level * supply), (k * period + 2 * EDGE, bit * supply)]
-            level = bit
+    bit_points = bit_wave(bits, voltages, period, supply)
 
     # integrate in the low half, and kick the integrator after clock N
-    integrator = [(0.0, 0.0)]
-    for k in range(1, clocks + 1):
-        held = voltages[k - 1] + moves.get(k, 0.0)
-        if k in moves:
-            middle = k * period + period / 4
-            integrator += [(middle, voltages[k - 1]), (middle + EDGE, held)]
-        start = k * period + period / 2 + EDGE
-        integrator += [(start, held), (start + EDGE, voltages[k])]
+    integrator = integrator_wave(voltages, period, moves)
     end = (clocks + 1) * period
     integrator += [(end + EDGE, voltages[-1]), (end + 2 * EDGE, voltages[-1] + KICK)]
     outp = [(time, VCM - value / 2) for time, value in integrator]

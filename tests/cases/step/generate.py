@@ -4,29 +4,21 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parents[2]))
+sys.path[:0] = [str(HERE.parent), str(HERE.parents[2])]
 
 import numpy as np  # noqa: E402
 
+from generate import EDGE, SAVED, VCM, VREFN, VREFP, bit_wave, integrator_wave, pwl  # noqa: E402
 from haadelta.model import Parameters, simulate  # noqa: E402
 
-VREFN = 0.4
-VREFP = 0.8
-VCM = 0.5
 SUPPLY = 1.2
 PERIOD = 1 / 1.024e6
-EDGE = 5e-9
-SAVED = "v(clk) v(reset) v(bit) v(outp) v(outn) v(vin_src) v(vrefp_src) v(vrefn_src)"
 
 # the bench's levels and clocks, and a bowed law at about ten times the transistors' terms
 LEVELS = (0.772, 0.428, 0.524, 0.676)
 CLOCKS = (13, 15, 10, 10)
 PLANTED = Parameters(gain=0.3271, leak=2e-3, offset=1.3e-3, tilt=-4e-3, bow=-9e-3, slew=2e-3, skew=-3e-3,
                      swing=0.05)
-
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{time!r} {value!r}" for time, value in points) + ")"
 
 
 def deck():
@@ -42,20 +34,8 @@ def deck():
         change = (int(last) + 0.75) * PERIOD
         vin_points += [(change, vin_points[-1][1]), (change + EDGE, float(level))]
 
-    # change the bit just after the rising edge, in clock N+1 too
-    final_bit = 1 if voltages[-1] > 0 else 0
-    bit_points = [(0.0, 0.0)]
-    state = 0
-    for k, bit in enumerate(bits + [final_bit], start=1):
-        if bit != state:
-            bit_points += [(k * PERIOD + EDGE, state * SUPPLY), (k * PERIOD + 2 * EDGE, bit * SUPPLY)]
-            state = bit
-
-    # integrate in the low half
-    integrator = [(0.0, 0.0)]
-    for k in range(1, clocks + 1):
-        start = k * PERIOD + PERIOD / 2 + EDGE
-        integrator += [(start, voltages[k - 1]), (start + EDGE, voltages[k])]
+    bit_points = bit_wave(bits, voltages, PERIOD, SUPPLY)
+    integrator = integrator_wave(voltages, PERIOD)
     end = (clocks + 1) * PERIOD
     outp = [(time, VCM - value / 2) for time, value in integrator]
     outn = [(time, VCM + value / 2) for time, value in integrator]

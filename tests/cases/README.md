@@ -12,9 +12,10 @@ Each raw file here was written by ngspice (`ngspice -b DECK`) from the deck of t
 | ascii/short.raw | ascii/short.sp | 1.024 MHz | 1.32 V | 0.7 V | 4 | 3 | offset -2 mV |
 | ascii/short_ascii.raw | ascii/short.sp | 1.024 MHz | 1.32 V | 0.7 V | 4 | 3 | offset -2 mV |
 | glitch/input_60.raw | glitch/input_60.sp | 64 kHz | 1.2 V | 0.64 V | 8 | 5 | p1 hold and p2 step 20 mV off in clock 4 |
+| step/step.raw | step/step.sp | 1.024 MHz | 1.2 V | 0.772, 0.428, 0.524, 0.676 V | 48 | 23 | the bowed step law planted in step/generate.py |
 
 The modulators of the offset cases integrate vin plus the offset, so their V_N-corrected estimate is off by exactly that offset. The density cases have no offset, so their estimate equals the ideal. Every deck kicks the integrator by 7 mV just after the rising edge that starts clock N+1, so a V_N read after that edge is caught.
 
-The glitch case moves its integrator by 20 mV in the middle of the p1 of clock 4, as a bit latch that flips in one time step did, and every later voltage with it. You regenerate one case alone with `python3 generate.py glitch/input_60`.
+The glitch case moves its integrator by 20 mV in the middle of the p1 of clock 4, as a bit latch that flips in one time step did, and every later voltage with it. You regenerate one case alone with `python3 generate.py glitch/input_60`. The step case holds vin at the step bench's four levels for 13, 15, 10 and 10 clocks, and its integrator follows a law with every term of the model set to about ten times what the transistors show; `python3 step/generate.py` writes it with the model itself and the waveform helpers of generate.py.
 
 The ascii file holds two plots, the operating point and then the transient. All other files are binary with the transient alone.

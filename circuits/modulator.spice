@@ -16,11 +16,10 @@ Xdac bit p2d selp selpb seln selnb vdd vss dacsel
 Xrstb reset rstb vdd vss inverter
 Xrst rstb rst vdd vss inverter
 
-* decide once p2 has ended, outside reset, and clear the held bit in reset
-* The charge on Ci is fixed once p2 opens, so the comparator decides in the gap and
-* its cascade runs beside the p1 drivers rather than after them. With no decision in
-* the reset clock, the bit latch is only ever set by the clear device.
-Xpc p2 rst pc vdd vss nor2
+* decide in p1 outside reset, and clear the held bit in reset
+* The comparator clock switches with p1, from the same p1b, so it adds no stage at the edge.
+* With no decision in the reset clock, the bit latch is only ever set by the clear device.
+Xpc p1b rst pc vdd vss nor2
 * twice the latch's 0.6 um pull-up, so that it clears a held 1
 XMclr bit rst vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

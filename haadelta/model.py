@@ -262,11 +262,19 @@ def step_fit(voltages, bits, vin, vrefp, vrefn):
     if np.any(scale == 0) or np.linalg.matrix_rank(columns / scale, tol=1e-9) < columns.shape[1]:
         raise ValueError("the run does not separate the terms of the step law: the held voltage must vary "
                          "at every reference")
-    solution, *_ = np.linalg.lstsq(columns / scale, voltages[1:] - held, rcond=None)
-    gain, constant, tilt, bow, slew, skew, swing, retained = solution / scale
+    steps = voltages[1:] - held
+    solution, *_ = np.linalg.lstsq(columns / scale, steps, rcond=None)
+    terms = solution / scale
+
+    # hold the leak at zero where the swing term alone explains the held voltage's share
+    # A high-gain corner leaks less than the fit resolves, and a negative leak is no circuit.
+    if terms[-1] > 0:
+        solution, *_ = np.linalg.lstsq(columns[:, :-1] / scale[:-1], steps, rcond=None)
+        terms = np.append(solution / scale[:-1], 0.0)
+    gain, constant, tilt, bow, slew, skew, swing, retained = terms
     if gain <= 0:
         raise ValueError(f"the steps give a gain of {gain:.3g}, not a positive one")
-    residual = voltages[1:] - held - columns @ (solution / scale)
+    residual = steps - columns @ terms
     return StepLaw(gain=float(gain), offset=float(constant / gain), tilt=float(tilt / gain), bow=float(bow / gain),
                    slew=float(slew / gain), skew=float(skew / gain), swing=float(swing / gain),
                    leak=float(-retained), residual=float(np.sqrt(np.mean(residual**2)) / gain))

@@ -299,6 +299,18 @@ def test_step_fit_gives_back_a_bowed_law(planted):
     assert fit.residual < 1e-12
 
 
+def test_step_fit_holds_a_negative_leak_at_zero():
+    # a held voltage that grows 1e-5 a clock, as a fit of a high-gain corner can read
+    bits, voltages = np.zeros(len(STEP_INPUTS), dtype=int), [0.0]
+    for k, vin in enumerate(STEP_INPUTS):
+        bits[k] = voltages[-1] > 0
+        voltages.append((1 + 1e-5) * voltages[-1] + 0.333 * (vin - (VREFP if bits[k] else VREFN)))
+    fit = step_fit(voltages, bits, STEP_INPUTS, VREFP, VREFN)
+    assert fit.leak == 0.0
+    assert fit.gain == pytest.approx(0.333, rel=1e-4)
+    Parameters(gain=fit.gain, leak=fit.leak, swing=fit.swing)
+
+
 def test_step_fit_averages_white_noise():
     planted = Parameters(gain=0.33, leak=5e-4, offset=0.5e-3, bow=-3e-3, slew=1e-3, white=2e-6)
     generator = np.random.default_rng(17)

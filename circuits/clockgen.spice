@@ -34,16 +34,12 @@ XMP1c p1b r1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd
 XMN1d p1 p1b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMP1d p1 p1b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* drive the left-plate phases
-* p1d = NAND(p1b, p1db) rises with p1b, beside p1, but falls only after p1db, so the
-* left plate opens two gates after the right plate and closes with it.
+* drive the left-plate phases two gates after the right-plate ones
+* An inverter, so that no stack node floats through the phase and is kicked below ground.
 XMN1e p1db p1 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMP1e p1db p1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-* twice the inverter's NMOS, as two are in series
-XMN1f p1d p1b o1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMN1g o1 p1db vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMP1f p1d p1b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMP1g p1d p1db vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN1f p1d p1db vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP1f p1d p1db vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * delay the end of p1 by the non-overlap gap
 XMN2q q2 p1db vss vss sg13_lv_nmos w=0.3u l=2.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -62,12 +58,10 @@ XMP2c p2b r2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd
 XMN2d p2 p2b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMP2d p2 p2b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* drive the left-plate phases
+* drive the left-plate phases two gates after the right-plate ones
 XMN2e p2db p2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMP2e p2db p2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMN2f p2d p2b o2 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMN2g o2 p2db vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMP2f p2d p2b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMP2g p2d p2db vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN2f p2d p2db vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP2f p2d p2db vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 .ends clockgen

@@ -29,14 +29,16 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 ## Clock generator
 
 - The first generator set its gap with L = 4 um inverters into MOS-gate loads. Its gap was 11.8 ns at tt, it was 64 of the modulator's MOS devices, and its slow edges took a third of the CPU of a conversion. One long transient stopped where the output of its L = 2 um delay inverter was kicked from 1.26 to 1.35 V, above the supply, by the squaring inverter behind it. The generator is now two NOR gates, each followed by four minimum-width delay inverters of L = 0.5 um that drive only their twins, and a chain of four phase drivers (44 devices). The gap is 0.82 ns at tt and 0.55 ns at ff_1p32V_m40C (clockgen_check), the same with 0.5 ns and 5 ns input clock edges, and p1d follows p1 by 0.17 ns at tt. Minimum-length delay stages gave only 0.29 ns at tt and 0.19 ns at ff_1p32V_m40C.
-- The second generator (two NOR gates, four L = 0.5 um delay inverters and a chain of four phase drivers a side) put about 20 gate transitions in series at each clock edge, and each costs the simulator about eight accepted time points. A profile of the cost bench (17 clocks at 50.7% of span, tt_1p20V_27C, fast range) attributed 41% of the accepted points to the generator, 11% to the network's switches, 9% each to the comparator, the feedback select and the OTA. The gap is now one ramp a side: a 0.3/2.2 um inverter driven by p2db (or p1db) discharges about 10 fF of MIM capacitance, and the request NOR squares the ramp. p1d is NAND(p1b, p1db), so it rises beside p1 and falls two gates after it. The generator has 36 MOS devices and two capacitors. Its least gap is 0.92 ns at tt and 0.54 ns at ff_1p32V_m40C, the same within 4 ps with 0.5 and 5 ns input edges, and p1d follows p1 by 0.21 ns at tt (clockgen_check at every corner in both ranges). The crossings (benches/crossings.toml) gave least gaps of 0.59 to 1.48 ns with no stop.
+- The second generator (two NOR gates, four L = 0.5 um delay inverters and a chain of four phase drivers a side) put about 20 gate transitions in series at each clock edge, and each costs the simulator about eight accepted time points. A profile of the cost bench (17 clocks at 50.7% of span, tt_1p20V_27C, fast range) attributed 41% of the accepted points to the generator, 11% to the network's switches, 9% each to the comparator, the feedback select and the OTA. The gap is now one ramp a side: a 0.3/2.2 um inverter driven by p2db (or p1db) discharges about 10 fF of MIM capacitance, and the request NOR squares the ramp. p1 and p1d follow the request through inverters, with p1d two gates after p1. The generator has 32 MOS devices and two capacitors. Its least gap is 0.90 ns at tt and 0.53 ns at ff_1p32V_m40C, the same with 0.5 and 5 ns input edges, p1d follows p1 by 0.21 ns at tt, and the feedback select made no error (clockgen_check at every corner in both ranges). The crossings (benches/crossings.toml) gave least gaps of 0.59 to 1.48 ns with no stop.
+- With p1d and p2d each driven by a NAND of the phase and its delayed inverse, the snr bench's step run at ss_1p08V_m40C in the fast range stopped with "timestep too small" at 7.324 us, where the clock source's edge starts; with `set ngdebug`, ngspice reported the solution as NaN in every attempt after that breakpoint, as in the earlier start-up stop. At the last accepted point the NAND's stack node sat at -0.118 V: both of its NMOS devices are off through the whole phase, and the falling inverse kicks the node below ground through gate overlap. The comparator clock's NOR held its PMOS stack node at 0.38 V through a PMOS passing a low level. Driving p1d and p2d from inverters, as before, and putting the NOR's reset input at the supply end ran the same deck through; either change alone did too, so one run cannot say which node caused the stop, and the stops of the whole run are counted instead. The inverters cost no more: 43,335 iterations on the cost bench against 43,440 with the NAND.
 - Cheaper generators were tried on the cost bench and not kept. With the gap set by the NOR's own slow pull-up (19 to 21% fewer iterations), p1b fell in 330 to 370 ps against 115 ps, and a keeper or a squaring stage brought that only to 190 ps. Driving the left-plate phases in the same gate levels as the right-plate ones (24% fewer) opened the left plate's PMOS before the right plate's NMOS, and the 17-clock estimate moved by 0.32% of span.
 - Clocking the comparator with pc = NOR(p2, rst), so that it decides in the gap once p2 has opened, took 5.5% fewer iterations on the cost bench, but the model fitted at ff_1p32V_m40C in the slow range then read 72.00 dB of SNR against 74.45 dB with pc = NOR(p1b, rst) (snr bench, same netlists otherwise), so it is not kept: the comparator decides in p1. A feedback select whose two outputs each come one gate after p2d and p2db (a NAND and a NOR a side, with p2db as a new port) saved only 1% and was not kept.
 
 | Cost bench (benches/cost.sp), tt_1p20V_27C, fast range, 19.2 periods | Newton iterations | Accepted points a clock | Iterations a point | Seconds a clock | Estimate |
 |---|---|---|---|---|---|
 | previous netlists, with reset clearing the bit latch | 50,907 | 581 | 3.28 | 2.81 | 50.7108% |
-| ramp generator | 43,440 | 487 | 3.29 | 2.34 | 50.7184% |
+| ramp generator, p1d and p2d from NAND gates | 43,440 | 487 | 3.29 | 2.34 | 50.7184% |
+| ramp generator, p1d and p2d from inverters (kept) | 43,335 | 492 | 3.27 | 1.75 | 50.7095% |
 | (not kept) comparator clocked by NOR(p2, rst) | 41,055 | 468 | 3.28 | 1.75 | 50.7168% |
 | (not kept) reltol = 2.5e-4 on the previous netlists | 37,537 | 418 | 3.40 | 1.86 | 50.7111% |
 | (not kept) trtol = 10 on the previous netlists | 46,546 | 516 | 3.35 | 2.27 | 50.7111% |

@@ -187,9 +187,9 @@ show is listed here with its fix and with the test or run that covers it now.
        the agreement bench is removed; JOBS follows the cores; the vbcp
        diode fault is aimed at the ota_gain row (a DC bench) in place of
        the snr row.
-     - .ci/run under two cores, its wall time and summed analysis time in
-       the design notes; cpu_budget on the pending list until a
-       conversion meets its aim
+     - .ci/run in a fresh clone, its wall time and CPU time in the design
+       notes; cpu_budget on the pending list until a conversion meets its
+       aim and CI fits two cores
    * - R4.2
      - About 80% of a conversion's time points lie 1 to 8 ns after a clock
        edge, in a cascade of about 30 gate transitions one after another:
@@ -197,9 +197,10 @@ show is listed here with its fix and with the test or run that covers it now.
        inverters and four phase drivers a side, then the comparator, its
        buffers and latch, and the feedback select.
      - serious
-     - The clock generator's gap is one slow ramp a side, and the phase
-       drivers switch side by side; each change is measured on the cost
-       bench in points a clock, iterations a point and seconds a clock.
+     - The clock generator's gap is one slow ramp a side in place of four
+       delay inverters (15% fewer iterations); each change is measured on
+       the cost bench in points a clock, iterations a point and seconds a
+       clock.
      - cost bench (benches/cost.sp, 17 clocks at 50.7% of span, tt, fast
        range); the design notes' table of changes
    * - R4.3

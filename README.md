@@ -16,11 +16,11 @@ A range pin scales only the bias current. The slow range clocks at 64 kHz for 62
  vcm ───TG p1d/p2d── Cs ─┬── TG p1 ── vcm               │  + cmfb │          │
                          └── TG p2 ────────────── sumn ─┤         ├── outp ──┘
                                                         └──── Ci ────┘
- reset ──► TG across each Ci          bit, p2d ──► dacsel ──► selp, seln
+ reset ──► TG across each Ci, clears bit   bit, p2d ──► dacsel ──► selp, seln
  iref, range ──► bias ──► vbn vbcn vbp vbcp (ota, cmfb)
 ```
 
-In p1 (clk high) the positive sampling capacitor Cs holds vin against vcm, and the comparator decides on the integrator output. In p2 the left plate of Cs moves to vrefp when the bit is 1 and to vrefn when it is 0, and its charge goes onto Ci. Cs is 200 fF and Ci is three such units, so g = Cs/Ci = 1/3. The negative half has the same network with its left plate held at vcm. A frame is 1024 clocks, and reset clears both Ci for its first clock. With V_N = outn - outp after N clocks, the input is
+In p1 (clk high) the positive sampling capacitor Cs holds vin against vcm, and the comparator decides on the integrator output, except in the reset clock, when it makes no decision and bit is held at 0. In p2 the left plate of Cs moves to vrefp when the bit is 1 and to vrefn when it is 0, and its charge goes onto Ci. Cs is 200 fF and Ci is three such units, so g = Cs/Ci = 1/3. The negative half has the same network with its left plate held at vcm. A frame is 1024 clocks, and reset clears both Ci for its first clock. With V_N = outn - outp after N clocks, the input is
 
     (vin - vrefn)/(vrefp - vrefn) = (ones + V_N / (g (vrefp - vrefn))) / N
 
@@ -34,7 +34,7 @@ In p1 (clk high) the positive sampling capacitor Cs holds vin against vcm, and t
 | iref | input | 100 nA | reference current, sunk by the bias block |
 | range | input | logic | 0 slow range, 1 fast range |
 | clk | input | logic | modulator clock, 50% duty |
-| reset | input | logic | high for the first clock of a frame |
+| reset | input | logic | high for the first clock of a frame: clears both Ci and the held bit |
 | bit | output | logic | modulator bit, valid while clk is low |
 | vdd, vss | supply | 1.08 to 1.32 V | one supply |
 
@@ -122,27 +122,36 @@ The second runs flow/run.sh, which takes rtl/ through the kit's stock OpenROAD f
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row of the specification in the last `signoff run` of signoff/haadelta.toml that `.ci/run` made in a fresh clone on 2026-12-21, over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. That run, on commit 4169947 with Newton converged to reltol = 1e-4, took 97 minutes on 8 cores and 12.0 hours of CPU time (.ci/run whole) and ended SIGNOFF PASS. Its netlists are those of commit 860d0a7, and its values.csv matches the CI run on 860d0a7 value for value.
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row in the `signoff run` of signoff/haadelta.toml that `.ci/run` made in a fresh clone of commit 782717a on 2026-12-22, over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. The run took 44 minutes on 8 cores and 4.9 hours of CPU time (.ci/run whole), and its verdict is SIGNOFF OPEN: every row that fails is on the pending list.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_typical, function_corners | at most 2% of span | 0.469% | every corner, the count quantization | extracted core | met |
 | density | at most 2% of span | 0.156% | every corner | extracted core | met |
 | ota_gain | at least 66 dB | 71.6 dB | ss_1p08V_85C fast | extracted OTA and DDA | met |
-| offset | within +-20 mV at 3 sigma | -4.93 to 5.05 mV | tt_1p20V_27C fast, 20 samples | extracted core | met |
-| noise | at most 22 uV rms | 18.1 uV | ff_1p08V_85C slow, 85 C | .noise plus sampled kT/C, an estimate | met |
-| snr | at least 72 dB | 77.98 dB | ff_1p32V_m40C slow | model | met |
-| snr_stretch | at least 78 dB | 77.98 dB | ff_1p32V_m40C slow | model | missed (stretch) |
-| agreement | at most 0.5% of span | 0.036% | ff_1p32V_m40C slow | model and extracted core | met |
-| power_slow | at most 1.5 uW | 0.441 uW | tt_1p20V_27C | extracted core | met |
-| power_fast | at most 10 uW | 4.84 uW | tt_1p20V_27C | extracted core | met |
-| stability_dm | at least 60 deg | 63.2 deg | ff_1p32V_m40C fast | extracted core | met |
-| stability_cm | at least 60 deg | 64.3 deg | tt_1p20V_27C slow | extracted core | met |
-| startup | at most 10 mV | 4.81 mV | ff_1p08V_85C slow | extracted core | met |
+| offset | within +-20 mV at 3 sigma | -5.09 to 5.14 mV | tt_1p20V_27C fast, 19 of 20 samples | extracted core | open: sample 16 stopped |
+| noise | at most 22 uV rms | 17.8 uV | ff_1p08V_85C slow, 85 C | .noise plus simulated kT/C, an estimate | met |
+| snr | at least 72 dB | 71.57 dB | ff_1p08V_85C slow | model | missed at that corner, open |
+| snr_stretch | at least 78 dB | 71.57 dB | ff_1p08V_85C slow | model | missed (stretch) |
+| agreement | at most 0.5% of span | 0.0039% | ss_1p08V_85C fast | model and extracted core | met |
+| power_slow | at most 1.5 uW | 0.440 uW | tt_1p20V_27C | extracted core | met |
+| power_fast | at most 10 uW | 4.83 uW | tt_1p20V_27C | extracted core | met |
+| stability_dm | at least 60 deg | 64.9 deg | ff_1p32V_m40C fast | extracted core | met |
+| stability_cm | at least 60 deg | 61.5 deg | tt_1p20V_27C slow | extracted core | met |
+| startup | at most 10 mV | 4.82 mV | ff_1p08V_85C slow | extracted core | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | met |
 | logic_setup, logic_hold, logic_route | at least 0 ns, 0 | 37.8 ns, 0.118 ns, 0 violations | | stock flow | met |
 
-The verdict is SIGNOFF PASS: all 18 rows of the locked limits are met in that run, and no transient stopped (50 density conversions, 30 agreement conversions, 20 offset samples, ten start-up cases and the model's block benches). The stretch row snr_stretch is printed and gates nothing; it is missed by 0.02 dB at ff_1p32V_m40C in the slow range and met at the other four corners, and the design notes give three attempts with larger capacitors and why none is kept. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow, 4.29 uW), the pixel's readout gate left out of the clock enable (logic_bench, 7 failed words), and the vbcp diode drawn 40 um wide in place of 0.4 um (snr, 69.3 dB at ss_1p08V_m40C in the fast range, three of ten cases below 72 dB). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS. The items still open are in signoff/pending, which `make test` prints first.
+The project adds its own rows in signoff/haadelta.toml, judged in the same run:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| step_error, the model's one-step error (largest mean at 10, 50 and 90% of span) | at most 20 uV | 14.4 uV | ss_1p08V_85C fast | met |
+| hold, change of V across any p1 of the density conversions | at most 2 mV | 0.78 mV | ss_1p08V_85C fast | met |
+| step, departure of any p2 step from g (vin - vref) | at most 2 mV | 1.00 mV | ss_1p08V_85C fast | met |
+| offset_hold, offset_step, the same in each offset sample | at most 2 mV | 0.103 and 1.21 mV | 19 of 20 samples | open: sample 16 stopped |
+
+Two locked rows are open. The snr row is missed at one case: the model now carries the transistors' slewing, fitted at 7, 31, 69 and 93% of span, and its slew and skew terms cost 3.5 dB at ff_1p08V_85C in the slow range, where seed 1 reads 71.57 dB and seeds 2 to 4 read 72.5 to 73.8 dB; the other nine cases read 72.5 to 78.8 dB. The last linear model read 77.98 dB at its worst corner, because it could not see that error. One offset sample of twenty stopped with "timestep too small" at the clock source's edge, where ngspice's solution turned NaN after the breakpoint; the other nineteen meet the row. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow, 4.29 uW), the pixel's readout gate left out of the clock enable (logic_bench, 7 failed words), and the vbcp diode drawn 40 um wide in place of 0.4 um (ota_gain, 48.1 dB at ss_1p08V_85C in the fast range). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS. The items still open are in signoff/pending, which `make test` prints first.
 
 ## Model
 

@@ -14,7 +14,7 @@ haadelta is a pixel-level analog-to-digital converter for a stacked logarithmic 
  vcm ───TG p1d/p2d── Cs ─┬── TG p1 ── vcm               │  + cmfb │          │
                          └── TG p2 ────────────── sumn ─┤         ├── outp ──┘
                                                         └──── Ci ────┘
- reset ──► TG across each Ci          bit, p2d ──► dacsel ──► selp, seln
+ reset ──► TG across each Ci, clears bit   bit, p2d ──► dacsel ──► selp, seln
  iref, range ──► bias ──► vbn vbcn vbp vbcp (ota, cmfb)
 ```
 
@@ -57,26 +57,29 @@ The benches drive vin through 100 kOhm and 20 fF, the references and vcm through
 
 ## Electrical characteristics
 
-Every figure below comes from the last `signoff run` of signoff/haadelta.toml that `.ci/run` made on 2026-12-21 in a fresh clone on commit 4169947, with Newton converged to reltol = 1e-4 (verdict SIGNOFF PASS; the same values as the CI run on 860d0a7, whose netlists are the same), over the five corners tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C, in both ranges. Transistor figures simulate the OTA, the DDA and the comparator from their extracted layouts (C only), and the bias, switches, capacitors, clock generator and feedback select from their schematics with estimated wire loads. Typical is tt_1p20V_27C; minimum and maximum are taken over the ten corner and range cases.
+Every figure below comes from the `signoff run` of signoff/haadelta.toml that `.ci/run` made on 2026-12-22 in a fresh clone of commit 782717a, with Newton converged to reltol = 1e-4, over the five corners tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C, in both ranges. Its verdict is SIGNOFF OPEN, with the snr row and one offset sample open. Transistor figures simulate the OTA, the DDA and the comparator from their extracted layouts (C only), and the bias, switches, capacitors, clock generator, feedback select and the comparator clock's NOR from their schematics with estimated wire loads. Typical is tt_1p20V_27C; minimum and maximum are taken over the ten corner and range cases.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
 | Ones-density error over 128 clocks at 10, 50 and 90% of span | | 0.156 | 0.156 | at most 2 | % of span | transistors |
 | Ones-density error over 128 clocks at 5 to 95% of span | | 0.469 | 0.469 | at most 2 | % of span | transistors |
-| OTA DC gain with its integrator load, over +-0.2 V | 71.6 | 81.9 | 84.6 | at least 66 | dB | transistors |
-| Input-referred offset, mean -3 sigma to mean +3 sigma, 20 mismatch samples, fast range | -4.93 | 0.06 | 5.05 | +-20 | mV | transistors |
-| Input-referred noise of the decimated output at 85 C | 16.5 | 17.8 (slow), 16.7 (fast) | 18.1 | at most 22 | uV rms | .noise plus sampled kT/C, an estimate |
-| SNR, 100 DC inputs from 5 to 95% of span, one frame each | 77.98 | 78.5 (slow), 79.8 (fast) | 80.5 | at least 72 | dB | model |
-| SNR in the slow range | 77.98 | 78.5 | 78.5 | at least 78 (stretch) | dB | model |
-| Model estimate against the transistors' estimate, 128 clocks, 10, 50 and 90% of span | | 0.011 (slow), 0.007 (fast) | 0.036 | at most 0.5 | % of span | model and transistors |
-| Phase margin of the differential loop, least of p1, p2 and reset | 63.2 | 69.8 (slow), 66.2 (fast) | 71.0 | at least 60 | deg | transistors |
-| Phase margin of the common-mode loop, least of p1, p2 and reset | 64.3 | 64.3 (slow), 87.0 (fast) | 100.7 | at least 60 | deg | transistors |
-| Output common mode 32 clocks after a supply ramp, from either rail | 0.32 | 1.16 (slow), 1.49 (fast) | 4.81 | at most 10 | mV | transistors |
-| Supply power of the modulator, slow range | | 0.441 | | at most 1.5 | uW | transistors, tt only |
-| Supply power of the modulator, fast range | | 4.84 | | at most 10 | uW | transistors, tt only |
-| Power of one coefficient generator and one pixel decimator at 20.48 MHz | | | 81.6 | | uW | flow's power report, worse Liberty corner |
+| OTA DC gain with its integrator load, over +-0.2 V | 71.6 | 81.8 (slow), 81.9 (fast) | 84.6 | at least 66 | dB | transistors |
+| Input-referred offset, mean -3 sigma to mean +3 sigma, 19 of 20 mismatch samples, fast range | -5.09 | 0.02 | 5.14 | +-20 | mV | transistors; sample 16 stopped |
+| Input-referred noise of the decimated output at 85 C | 15.95 | 17.3 (slow), 16.1 (fast) | 17.8 | at most 22 | uV rms | .noise with the kT/C of p1 and p2 simulated, an estimate |
+| SNR, 100 DC inputs from 5 to 95% of span, one frame each | 71.57 | 75.7 (slow), 78.8 (fast) | 78.8 | at least 72 | dB | model with the fitted step law; missed at ff_1p08V_85C, slow range |
+| SNR in the slow range | 71.57 | 75.7 | 76.0 | at least 78 (stretch) | dB | model |
+| Model estimate against the transistors' estimate, 128 clocks, 10, 50 and 90% of span | 0.0008 | 0.0012 (slow), 0.0014 (fast) | 0.0039 | at most 0.5 | % of span | model and transistors |
+| Model's one-step error, largest mean at 10, 50 and 90% of span | 3.3 | 4.8 (slow), 5.6 (fast) | 14.4 | at most 20 (project) | uV | model and transistors |
+| Change of the integrator across any p1 | 0.08 | 0.14 (slow), 0.50 (fast) | 0.78 | at most 2 (project) | mV | transistors |
+| Departure of any p2 step from g (vin - vref) | 0.12 | 0.12 (slow), 0.65 (fast) | 1.00 | at most 2 (project) | mV | transistors |
+| Phase margin of the differential loop, least of p1, p2 and reset | 64.9 | 70.4 (slow), 67.5 (fast) | 71.6 | at least 60 | deg | transistors |
+| Phase margin of the common-mode loop, least of p1, p2 and reset | 61.5 | 61.5 (slow), 83.7 (fast) | 97.7 | at least 60 | deg | transistors |
+| Output common mode 32 clocks after a supply ramp, from either rail | 0.32 | 1.17 (slow), 1.49 (fast) | 4.82 | at most 10 | mV | transistors |
+| Supply power of the modulator, slow range | | 0.440 | | at most 1.5 | uW | transistors, tt only |
+| Supply power of the modulator, fast range | | 4.83 | | at most 10 | uW | transistors, tt only |
+| Power of one coefficient generator and one pixel decimator at 20.48 MHz | | | 81.6 | | uW | flow's power report, worse Liberty corner (run of 2026-12-21) |
 
-Every complete conversion gave exactly the ideal count, 7, 13, 64, 115 and 121 ones of 128 at 5, 10, 50, 90 and 95% of span, so the density errors are the count quantization alone. No transient of the run stopped. The stretch SNR of 78 dB in the slow range is met at four corners and missed at ff_1p32V_m40C (77.98 dB). The decimator's power covers the block that the flow builds, one generator with one pixel and its clock tree, at the flow's default switching activity; the generator is shared by the array, so a pixel's own share is much lower.
+Every complete conversion gave exactly the ideal count, 7, 13, 64, 115 and 121 ones of 128 at 5, 10, 50, 90 and 95% of span, so the density errors are the count quantization alone. One offset sample stopped (the design notes give what was found); no other transient stopped. The SNR comes from a model whose step law carries the transistors' offset across the span, their slewing on large steps and the change of the step with the output, fitted at 7, 31, 69 and 93% of span at each corner, so it is lower than the linear model of earlier runs: at ff_1p08V_85C in the slow range the slew terms cost 3.5 dB, and the figure moves by about a dB with the noise seed. The decimator's power covers the block that the flow builds, one generator with one pixel and its clock tree, at the flow's default switching activity; the generator is shared by the array, so a pixel's own share is much lower.
 
 ## Curves
 
@@ -114,4 +117,4 @@ Each has zero DRC errors and an LVS match in its own configuration (signoff/ota.
 
 ## Not yet shown
 
-The 2 by 2 pixel tile around one shared coefficient generator is not built. A 128-clock transistor conversion takes 8 to 10 minutes of ngspice time when ten run at once on 8 cores (CI run on 4169947), against the 60 s that the plan aimed at. The stretch SNR of 78 dB in the slow range is missed at one corner; the design notes give the three attempts with larger capacitors and why none is kept.
+The 2 by 2 pixel tile around one shared coefficient generator is not built. A 128-clock transistor conversion takes 219 to 256 s of ngspice analysis time when eight run at once on 8 cores, against the 60 s that the plan aimed at. The SNR row is missed at ff_1p08V_85C in the slow range, and the stretch SNR of 78 dB is missed in the whole slow range; the design notes give the analysis.

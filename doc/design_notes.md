@@ -64,6 +64,8 @@ Accepted points are those written to the raw file; ngspice's own count of time p
 - The KLU solver in place of Sparse 1.3 (`klu` in the solver options; the log then reads "Using KLU as Direct Linear Solver") ran one 128-clock conversion at tt_1p20V_27C in the fast range at 0.6 V in 521 s of ngspice analysis time, against 526 s for Sparse 1.3 with the two runs side by side on 2026-12-21, and gave the same bits and V_N within 1 uV. The matrix of the modulator is too small for the solver to matter: the time goes into the PSP device evaluations, about 107000 time points at 4.9 ms each. KLU also breaks .noise, so it is not used.
 - `make frame` ran one 1024-clock frame at tt_1p20V_27C in the fast range at 0.6 V (50% of span) on 2026-12-21, with reltol = 5e-4, 1 fF on every node and the drawn blocks extracted: 512 ones of 1023 clocks, a corrected estimate of 50.009% and a decimated word of 50.0004% of span, in 2545 s of ngspice analysis time while ten other runs shared the 8 cores.
 
+- The CI run on commit 782717a of 2026-12-22, in a fresh clone with an empty HOME on 8 cores, exited 0 in 44 minutes with 17,543 s of user CPU time (4.9 hours), against 97 minutes and 12.0 hours on 4169947. ota, cmfb and comparator ended SIGNOFF PASS, and haadelta SIGNOFF OPEN (spec 19 of 23 items in 2520 s, faults 3 of 3 in 29 s against 395 s before). A 128-clock conversion took 219 to 256 s of ngspice analysis time in the density bench with eight runs at once. The savings come from the agreement bench's 30 conversions, now taken from the density bench, the vbcp diode fault aimed at the DC gain bench, and the ramp clock generator. The one stop was offset sample 16. Its values.csv equals, value for value, that of a `signoff run` of the same configuration made just before it on the same netlists. The run was not made under two cores: spread over two cores, its CPU time alone would take about 147 minutes, against the 100 minutes that a 2-core CI must meet.
+
 ## Drawn blocks
 
 - The OTA's output cascodes drawn as four 7.5 um fingers lost 7 dB of extracted gain at tt in the fast range (81.8 to 74.7 dB): the narrow fingers need about 30 mV more gate drive, which pulled the sink drains from 0.27 to 0.24 V, towards triode. They are drawn as single 30 um fingers. The sinks sit only 20 to 30 mV above their knee, so any change to the cascodes' width must be checked on the extracted gain.
@@ -90,6 +92,8 @@ Accepted points are those written to the raw file; ngspice's own count of time p
 - A step that slews towards vrefp is still settling when the next hold begins: about 0.74 mV of it comes back within a tenth of a period after the next edge. A law fitted on voltages read at the foot of the rising edge left 186 uV rms of residual and read 68.27 dB of SNR, because each step then depended on the one before. The step fit and the one-step error read V at the end of each hold instead, where the fitted dependence on the step before is about zero.
 - When the comparator decides on a V within about 0.2 mV of its threshold, the following large step's error doubles (-145 against -73 uV at 7% of span). At 10% of span the loop lands near zero every ten clocks, so this sets most of the -6.1 uV mean one-step error there, and that figure still depends a little on the orbit.
 - With the fitted law, the snr bench at ff_1p32V_m40C in the slow range read 74.8 dB (seeds 2 and 3: 74.1 and 75.8 dB), against 77.98 dB in the last CI run with the linear model. The noiseless model's line error there is -50 uV at 5% and +35 uV at 95% of span, an extrapolation of the law from 7 and 93%.
+- In the run of signoff/haadelta.toml on the kept netlists (commit 782717a's circuits), the snr row read 71.57 dB at ff_1p08V_85C in the slow range against 72 dB, and 72.5 to 78.8 dB in the other nine cases. With that corner's fitted parameters, the model reads 75.08 dB with slew and skew set to zero and 71.57 dB as fitted; noiseless, 87.5 and 74.8 dB. So the slew and skew terms, which describe steps towards vrefp at the low end of the span that fall short while the OTA slews, cost 3.5 dB there. They are steady from one netlist to the next (-2.91e-3 and 1.50e-3 with the NAND-driven and the inverter-driven left-plate phases alike), while the offset, tilt and bow moved and took the figure from 73.06 to 71.57 dB. The noise seed moves it as much: seeds 2, 3 and 4 read 72.51, 73.82 and 73.48 dB. The same run's transistor conversions at that corner deviate from a straight line by -19.3, +5.2, -9.2 and -6.5 uV at 5, 10, 90 and 95% of span (the 50% point, +29.8 uV, is the orbit), and the model agrees with them within 0.0008% of span at 10, 50 and 90%. The row is open on the pending list with this figure. More slew current in the slow range is the likely fix: the slow range's supply power is 0.44 uW against its 1.5 uW limit. It is not tried yet.
+- One of the twenty offset samples (sample 16, tt_1p20V_27C, fast range) stopped with "timestep too small" at 5.371 us, where the clock source's rising edge starts, and ngspice reported the solution as NaN in every attempt after that breakpoint. Unlike the NAND stop, no node was out of the rails at the last accepted point, and nothing moved but the slow bias and the held comparator nodes. Both stops of this work, and the start-up stop of an earlier run, came at the first step after a rising edge of the clock source that followed a stretch of steps at the maximum step of tclk/40. The cause inside ngspice or the OSDI models is not found. The row and the two project rows on the same sample are open on the pending list.
 
 ## Measurement
 

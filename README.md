@@ -151,7 +151,7 @@ The project adds its own rows in signoff/haadelta.toml, judged in the same run:
 | step, departure of any p2 step from g (vin - vref) | at most 2 mV | 1.00 mV | ss_1p08V_85C fast | met |
 | offset_hold, offset_step, the same in each offset sample | at most 2 mV | 0.103 and 1.21 mV | 19 of 20 samples | open: sample 16 stopped |
 
-Two locked rows are open. The snr row is missed at one case: the model now carries the transistors' slewing, fitted at 7, 31, 69 and 93% of span, and its slew and skew terms cost 3.5 dB at ff_1p08V_85C in the slow range, where seed 1 reads 71.57 dB and seeds 2 to 4 read 72.5 to 73.8 dB; the other nine cases read 72.5 to 78.8 dB. The last linear model read 77.98 dB at its worst corner, because it could not see that error. One offset sample of twenty stopped with "timestep too small" at the clock source's edge, where ngspice's solution turned NaN after the breakpoint; the other nineteen meet the row. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow, 4.29 uW), the pixel's readout gate left out of the clock enable (logic_bench, 7 failed words), and the vbcp diode drawn 40 um wide in place of 0.4 um (ota_gain, 48.1 dB at ss_1p08V_85C in the fast range). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS. The items still open are in signoff/pending, which `make test` prints first.
+Two locked rows are open. The snr row is missed at one case: the model now carries the transistors' slewing, fitted at 7, 31, 69 and 93% of span, and its slew and skew terms cost 3.5 dB at ff_1p08V_85C in the slow range, where seed 1 reads 71.57 dB and seeds 2 to 4 read 72.5 to 73.8 dB; the other nine cases read 73.4 to 78.8 dB. The last linear model read 77.98 dB at its worst corner, because it could not see that error. One offset sample of twenty stopped with "timestep too small" at the clock source's edge, where ngspice's solution turned NaN after the breakpoint; the other nineteen meet the row. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow, 4.29 uW), the pixel's readout gate left out of the clock enable (logic_bench, 7 failed words), and the vbcp diode drawn 40 um wide in place of 0.4 um (ota_gain, 48.1 dB at ss_1p08V_85C in the fast range). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS. The items still open are in signoff/pending, which `make test` prints first.
 
 ## Model
 

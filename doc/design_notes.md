@@ -94,7 +94,7 @@ Accepted points are those written to the raw file; ngspice's own count of time p
 - A step that slews towards vrefp is still settling when the next hold begins: about 0.74 mV of it comes back within a tenth of a period after the next edge. A law fitted on voltages read at the foot of the rising edge left 186 uV rms of residual and read 68.27 dB of SNR, because each step then depended on the one before. The step fit and the one-step error read V at the end of each hold instead, where the fitted dependence on the step before is about zero.
 - When the comparator decides on a V within about 0.2 mV of its threshold, the following large step's error doubles (-145 against -73 uV at 7% of span). At 10% of span the loop lands near zero every ten clocks, so this sets most of the -6.1 uV mean one-step error there, and that figure still depends a little on the orbit.
 - With the fitted law, the snr bench at ff_1p32V_m40C in the slow range read 74.8 dB (seeds 2 and 3: 74.1 and 75.8 dB), against 77.98 dB in the last CI run with the linear model. The noiseless model's line error there is -50 uV at 5% and +35 uV at 95% of span, an extrapolation of the law from 7 and 93%.
-- In the run of signoff/haadelta.toml on the kept netlists (commit 782717a's circuits), the snr row read 71.57 dB at ff_1p08V_85C in the slow range against 72 dB, and 72.5 to 78.8 dB in the other nine cases. With that corner's fitted parameters, the model reads 75.08 dB with slew and skew set to zero and 71.57 dB as fitted; noiseless, 87.5 and 74.8 dB. So the slew and skew terms, which describe steps towards vrefp at the low end of the span that fall short while the OTA slews, cost 3.5 dB there. They are steady from one netlist to the next (-2.91e-3 and 1.50e-3 with the NAND-driven and the inverter-driven left-plate phases alike), while the offset, tilt and bow moved and took the figure from 73.06 to 71.57 dB. The noise seed moves it as much: seeds 2, 3 and 4 read 72.51, 73.82 and 73.48 dB. The same run's transistor conversions at that corner deviate from a straight line by -19.3, +5.2, -9.2 and -6.5 uV at 5, 10, 90 and 95% of span (the 50% point, +29.8 uV, is the orbit), and the model agrees with them within 0.0008% of span at 10, 50 and 90%. The row is open on the pending list with this figure. More slew current in the slow range is the likely fix: the slow range's supply power is 0.44 uW against its 1.5 uW limit. It is not tried yet.
+- In the run of signoff/haadelta.toml on the kept netlists (commit 782717a's circuits), the snr row read 71.57 dB at ff_1p08V_85C in the slow range against 72 dB, and 73.4 to 78.8 dB in the other nine cases. With that corner's fitted parameters, the model reads 75.08 dB with slew and skew set to zero and 71.57 dB as fitted; noiseless, 87.5 and 74.8 dB. So the slew and skew terms, which describe steps towards vrefp at the low end of the span that fall short while the OTA slews, cost 3.5 dB there. They are steady from one netlist to the next (-2.91e-3 and 1.50e-3 with the NAND-driven and the inverter-driven left-plate phases alike), while the offset, tilt and bow moved and took the figure from 73.06 to 71.57 dB. The noise seed moves it as much: seeds 2, 3 and 4 read 72.51, 73.82 and 73.48 dB. The same run's transistor conversions at that corner deviate from a straight line by -19.3, +5.2, -9.2 and -6.5 uV at 5, 10, 90 and 95% of span (the 50% point, +29.8 uV, is the orbit), and the model agrees with them within 0.0008% of span at 10, 50 and 90%. The row is open on the pending list with this figure. More slew current in the slow range is the likely fix: the slow range's supply power is 0.44 uW against its 1.5 uW limit. It is not tried yet.
 - One of the twenty offset samples (sample 16, tt_1p20V_27C, fast range) stopped with "timestep too small" at 5.371 us, where the clock source's rising edge starts, and ngspice reported the solution as NaN in every attempt after that breakpoint. Unlike the NAND stop, no node was out of the rails at the last accepted point, and nothing moved but the slow bias and the held comparator nodes. Both stops of this work, and the start-up stop of an earlier run, came at the first step after a rising edge of the clock source that followed a stretch of steps at the maximum step of tclk/40. The cause inside ngspice or the OSDI models is not found. The row and the two project rows on the same sample are open on the pending list.
 
 ## Measurement

@@ -297,9 +297,15 @@ def held_share(voltages, bits, vin, vrefp, vrefn, parameters):
     """Return the sum over a run of the steps' terms in V_(k-1), the leak and the swing, in volts."""
     bits = bit_array("bits", bits)
     voltages = array("voltages", voltages, len(bits) + 1)
+    vin, vrefp, vrefn = number("vin", vin), number("vrefp", vrefp), number("vrefn", vrefn)
     held = voltages[:-1]
-    charge = number("vin", vin) - np.where(bits == 1, number("vrefp", vrefp), number("vrefn", vrefn))
-    return float(np.sum(-parameters.leak * held + parameters.gain * parameters.swing * held * charge))
+    references = np.where(bits == 1, vrefp, vrefn)
+    middle = (vrefp + vrefn) / 2
+
+    # the law's steps less the same steps from zero
+    share = step(held, vin, references, middle, parameters) - step(np.zeros_like(held), vin, references, middle,
+                                                                     parameters)
+    return float(np.sum(share))
 
 
 def droop_fit(time, voltage, period):

@@ -42,6 +42,14 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 | (not kept) comparator clocked by NOR(p2, rst) | 41,055 | 468 | 3.28 | 1.75 | 50.7168% |
 | (not kept) reltol = 2.5e-4 on the previous netlists | 37,537 | 418 | 3.40 | 1.86 | 50.7111% |
 | (not kept) trtol = 10 on the previous netlists | 46,546 | 516 | 3.35 | 2.27 | 50.7111% |
+| (not adopted) trtol = 20, present netlists | 32,317 | not counted | 3.51 | 1.43 | 50.7099% |
+| (not adopted) trtol = 30, present netlists | 28,482 | not counted | 3.58 | 1.22 | 50.7100% |
+| (not adopted) trtol = 50, present netlists | 23,846 | not counted | 3.71 | 0.95 | 50.7100% |
+| (not adopted) trtol = 100, present netlists | 19,093 | not counted | 3.88 | 0.80 | 50.7106% |
+| (not adopted) reltol = 1e-3, present netlists | 20,261 | not counted | 3.62 | 0.85 | 50.7080% |
+| (not adopted) trapezoidal integration, present netlists | 32,405 | not counted | 3.42 | 1.32 | 50.7081% |
+
+The trtol rows were run on 2026-12-22 on the same deck with its generated netlist, six runs at once, with reltol = 1e-4 and chgtol = 2e-15 kept, so Newton converges as tightly as before and only the truncation-error tolerance widens. trtol = 50 takes 45% fewer iterations, and the 17 bits, the largest hold (0.040 mV) and the largest step departure (0.037 mV) are those of trtol = 7, with V_N within 11 uV. It is the largest saving found on this bench, enough for the 120 s conversion, but it is not adopted: the wrong clocks and stops recorded below came in first steps after a clock source's breakpoint that followed a long step, where a wider truncation tolerance lets a longer step through, and it has not been run over the density, offset and start-up transients or the user-style matrix. The same deck at ss_1p08V_m40C took 46,170 iterations with trtol = 7.
 
 Accepted points are those written to the raw file; ngspice's own count of time points, which the iterations a point divide, includes the points that it rejected. Seconds are ngspice's analysis time, which moved by up to 15% between two runs of one netlist as the machine's load changed, so the iterations are the measure. With the ramp generator, 128-clock conversions at five inputs (6.7, 10.7, 50.7, 89.3 and 93.3% of span) in the fast range agreed with the previous netlists within 0.0076% of span at tt_1p20V_27C and 0.0036% at ss_1p08V_m40C, with the same counts of ones, and took 15.6% fewer iterations. Power at tt was unchanged (0.442 and 4.858 uW).
 

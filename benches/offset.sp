@@ -1,10 +1,10 @@
-* offset: modulator estimate at mid-span over 32 clocks, one mismatch sample a run
+* offset: modulator estimate at mid-span over 16 clocks, one mismatch sample a run
 
 .include $ROOT/benches/sources.spice
 .include $ROOT/benches/clock.spice
 
 .include $ROOT/benches/dut.spice
-.csparam tstop = {34.2*tclk}
+.csparam tstop = {18.2*tclk}
 
 .control
 set num_threads=1

@@ -186,7 +186,10 @@ show is listed here with its fix and with the test or run that covers it now.
      - The agreement is taken from the density bench's own conversions and
        the agreement bench is removed; JOBS follows the cores; the vbcp
        diode fault is aimed at the ota_gain row (a DC bench) in place of
-       the snr row.
+       the snr row. The solver takes trtol = 50 with Newton still at
+       reltol = 1e-4 (45% fewer iterations), the density and snr benches
+       share one run of the step, droop and comparator benches at each
+       corner, and the offset bench converts 16 clocks.
      - .ci/run in a fresh clone, its wall time and CPU time in the design
        notes; cpu_budget on the pending list until a conversion meets its
        aim and CI fits two cores
@@ -211,7 +214,10 @@ show is listed here with its fix and with the test or run that covers it now.
      - serious
      - Every conversion of the density and offset benches is judged clock
        by clock: the change across each p1 and each p2 step's departure
-       from g (vin - vref), against 2 mV. Reset clears the bit latch.
+       from g (vin - vref), against 2 mV. Reset clears the bit latch. The
+       flip was accepted because ngspice's truncation test of the first
+       step after a breakpoint is diluted by the long step before it; the
+       benches put a breakpoint 2 ns before each clock edge.
      - hold, step, offset_hold and offset_step rows; the glitch test case;
        make drivers, recorded in the design notes
    * - R4.4
@@ -219,7 +225,10 @@ show is listed here with its fix and with the test or run that covers it now.
        1 ns edges stopped with "timestep too small" at ff_1p32V_m40C in the
        slow range, 0.3 ns into a falling clock edge.
      - serious
-     - As R4.3; the driver matrix counts stops.
+     - Not removed. A stop is a Newton solve that turns NaN and every
+       retry from its last iterate failing; the design notes record the
+       cases that were run. The driver matrix counts stops, and a stopped
+       row stays on the pending list.
      - make drivers, recorded in the design notes
    * - R4.5
      - The model was linear in vin and fitted its gain and offset at 30% of

@@ -1,5 +1,8 @@
 """Fitted model benches"""
 import argparse
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -157,15 +160,65 @@ def rate_range():
     return round(float(environment("SIGNOFF_RANGE")))
 
 
-def fit(directory, with_noise):
-    """Simulate the block benches at this corner and return the model's parameters."""
-    rate = model.RATES[rate_range()]
-    period = 1 / rate
+def loop_fit(directory):
+    """Simulate the step, droop and comparator benches and return the loop's parameters."""
+    period = 1 / model.RATES[rate_range()]
     law = step_law(directory)
     step_droop = droop(directory, period)
-    parameters = dict(gain=law.gain, leak=law.leak, offset=law.offset - step_droop / law.gain, tilt=law.tilt,
-                      bow=law.bow, slew=law.slew, skew=law.skew, swing=law.swing, droop=step_droop,
-                      threshold=threshold(directory), period=period)
+    return dict(gain=law.gain, leak=law.leak, offset=law.offset - step_droop / law.gain, tilt=law.tilt,
+                bow=law.bow, slew=law.slew, skew=law.skew, swing=law.swing, droop=step_droop,
+                threshold=threshold(directory), period=period)
+
+
+def shared_loop_fit(directory):
+    """Return the loop's parameters, simulated once a corner, range and netlist for the density and snr benches.
+
+    Both benches of one run fit the same step, droop and comparator benches. The first to get here runs
+    them in spec/fits/KEY of the run's folder, under a file lock; the other waits for the lock and reads
+    the parameters that it wrote. KEY hashes the corner's header, its netlist without comment lines and
+    the three decks.
+    """
+    key = hashlib.sha256()
+    for path in (environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")):
+        # leave out comment lines: the netlist's title names the bench
+        text = Path(path).read_text()
+        key.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
+    for deck in ("benches/step.sp", "benches/droop.sp", "benches/comparator_offset.sp"):
+        key.update(inline(ROOT / deck).encode())
+    folder = directory.resolve().parents[1] / "fits" / key.hexdigest()[:16]
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = folder / "parameters.json"
+        if result.exists():
+            saved = json.loads(result.read_text())
+            print(f"loop parameters from the step, droop and comparator benches already run in {folder}")
+            print(saved["log"], end="")
+            return saved["parameters"]
+        before = sys.stdout
+        lines = []
+
+        class Tee:
+            def write(self, text):
+                lines.append(text)
+                return before.write(text)
+
+            def flush(self):
+                before.flush()
+
+        sys.stdout = Tee()
+        try:
+            parameters = loop_fit(folder)
+        finally:
+            sys.stdout = before
+        result.write_text(json.dumps({"parameters": parameters, "log": "".join(lines)}))
+        return parameters
+
+
+def fit(directory, with_noise):
+    """Simulate the block benches at this corner, or take those already run, and return the model's parameters."""
+    rate = model.RATES[rate_range()]
+    parameters = shared_loop_fit(directory)
     if with_noise:
         parameters["white"], parameters["flicker"] = noise(directory, rate)
     extracted, schematic = netlists()

@@ -114,3 +114,35 @@ def test_line_residual_is_unjudged_and_blind_to_the_leak(capsys):
     output = capsys.readouterr().out
     assert "at 5, 10, 50, 90, 95% of span" in output
     assert "at most 0.00 uV" not in output
+
+
+def test_loop_fit_runs_once_for_both_benches(tmp_path, monkeypatch):
+    header, calls = tmp_path / "header.spice", []
+    header.write_text(".temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setattr(fitted, "loop_fit", lambda folder: calls.append(folder) or {"gain": 0.333})
+    results = []
+    for bench in ("density", "snr"):
+        netlist = tmp_path / f"{bench}.spice"
+        netlist.write_text(f"* The cells of bench {bench}\n.subckt ota a b\n.ends\n")
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+        directory = tmp_path / "spec" / bench / "tt_1p20V_27C_range_1"
+        directory.mkdir(parents=True)
+        results.append(fitted.shared_loop_fit(directory))
+    assert len(calls) == 1
+    assert results[0] == results[1] == {"gain": 0.333}
+
+
+def test_loop_fit_runs_again_for_another_netlist(tmp_path, monkeypatch):
+    header, calls = tmp_path / "header.spice", []
+    header.write_text(".temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setattr(fitted, "loop_fit", lambda folder: calls.append(folder) or {"gain": 0.333})
+    for index, bench in enumerate(("density", "snr")):
+        netlist = tmp_path / f"{bench}.spice"
+        netlist.write_text(f".subckt ota a b\nM{index} a b 0 0 nmos\n.ends\n")
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+        directory = tmp_path / "spec" / bench / "tt_1p20V_27C_range_1"
+        directory.mkdir(parents=True)
+        fitted.shared_loop_fit(directory)
+    assert len(calls) == 2

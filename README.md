@@ -42,9 +42,9 @@ In p1 (clk high) the positive sampling capacitor Cs holds vin against vcm, and t
 
 Include circuits/*.spice (or the extracted netlists that `signoff extract` writes for the drawn blocks), instantiate `modulator` by its ports, and drive clk, reset and range from logic buffers. The kit's .spiceinit and `PDK=ihp-sg13g2` are needed outside signoff. Use the options of signoff/solver.toml:
 
-    .option reltol=1e-4 chgtol=2e-15 method=gear noopiter cshunt=2e-15
+    .option reltol=1e-4 chgtol=2e-15 trtol=50 method=gear noopiter cshunt=2e-15
 
-The operating point then converges at every corner in both ranges with no node sets. noopiter is needed at ss_1p08V_m40C, where the first direct Newton iteration fails. Start the transient with reset high, as a frame does: reset clears the set-reset latch that holds the bit, and the comparator makes no decision in the reset clock, so the bit is 0 from the operating point on and no .ic is needed. chgtol must stay below the charge of a logic node: with the default, the bit latch flipped in single long time steps while a slow clock edge was the only thing moving. cshunt puts 2 fF on every node, about the least wiring and junction that a drawn node has, because high-impedance stack nodes kicked by clock edges and a comparator regenerating from a near-zero input stopped long transients.
+The operating point then converges at every corner in both ranges with no node sets. noopiter is needed at ss_1p08V_m40C, where the first direct Newton iteration fails. Start the transient with reset high, as a frame does: reset clears the set-reset latch that holds the bit, and the comparator makes no decision in the reset clock, so the bit is 0 from the operating point on and no .ic is needed. chgtol must stay below the charge of a logic node: with the default, the bit latch flipped in single long time steps while a slow clock edge was the only thing moving. trtol = 50 widens only the truncation-error test, to trtol times reltol = 5e-3 (3.5e-3 with reltol = 5e-4 and the default trtol of 7), while Newton still converges to 1e-4; a conversion then takes a little over half the time. cshunt puts 2 fF on every node, about the least wiring and junction that a drawn node has, because high-impedance stack nodes kicked by clock edges and a comparator regenerating from a near-zero input stopped long transients.
 
 Every conversion bench reads the integrator clock by clock, and you can do the same in your deck: the change of outn - outp across each p1 should stay within a few tens of microvolts (under 1 mV for the largest step at the ss corners), and each p2 step should be g (vin - vref) within a millivolt. A wrong clock moves either by tens of millivolts, while the count of ones hides it.
 

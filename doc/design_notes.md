@@ -42,14 +42,15 @@ Each design failure met while building haadelta, with its cause and its fix. Fig
 | (not kept) comparator clocked by NOR(p2, rst) | 41,055 | 468 | 3.28 | 1.75 | 50.7168% |
 | (not kept) reltol = 2.5e-4 on the previous netlists | 37,537 | 418 | 3.40 | 1.86 | 50.7111% |
 | (not kept) trtol = 10 on the previous netlists | 46,546 | 516 | 3.35 | 2.27 | 50.7111% |
-| (not adopted) trtol = 20, present netlists | 32,317 | not counted | 3.51 | 1.43 | 50.7099% |
-| (not adopted) trtol = 30, present netlists | 28,482 | not counted | 3.58 | 1.22 | 50.7100% |
-| (not adopted) trtol = 50, present netlists | 23,846 | not counted | 3.71 | 0.95 | 50.7100% |
-| (not adopted) trtol = 100, present netlists | 19,093 | not counted | 3.88 | 0.80 | 50.7106% |
-| (not adopted) reltol = 1e-3, present netlists | 20,261 | not counted | 3.62 | 0.85 | 50.7080% |
-| (not adopted) trapezoidal integration, present netlists | 32,405 | not counted | 3.42 | 1.32 | 50.7081% |
+| (not kept) trtol = 20, present netlists | 32,317 | not counted | 3.51 | 1.43 | 50.7099% |
+| (not kept) trtol = 30, present netlists | 28,482 | not counted | 3.58 | 1.22 | 50.7100% |
+| trtol = 50, present netlists | 23,846 | 248 | 3.71 | 0.88 | 50.7100% |
+| trtol = 50 and a breakpoint 2 ns before each clock edge (kept) | 24,639 | 267 | 3.62 | 1.24 | 50.7100% |
+| (not kept) trtol = 100, present netlists | 19,093 | not counted | 3.88 | 0.80 | 50.7106% |
+| (not kept) reltol = 1e-3, present netlists | 20,261 | not counted | 3.62 | 0.85 | 50.7080% |
+| (not kept) trapezoidal integration, present netlists | 32,405 | not counted | 3.42 | 1.32 | 50.7081% |
 
-The trtol rows were run on 2026-12-22 on the same deck with its generated netlist, six runs at once, with reltol = 1e-4 and chgtol = 2e-15 kept, so Newton converges as tightly as before and only the truncation-error tolerance widens. trtol = 50 takes 45% fewer iterations, and the 17 bits, the largest hold (0.040 mV) and the largest step departure (0.037 mV) are those of trtol = 7, with V_N within 11 uV. It is the largest saving found on this bench, enough for the 120 s conversion, but it is not adopted: the wrong clocks and stops recorded below came in first steps after a clock source's breakpoint that followed a long step, where a wider truncation tolerance lets a longer step through, and it has not been run over the density, offset and start-up transients or the user-style matrix. The same deck at ss_1p08V_m40C took 46,170 iterations with trtol = 7.
+The trtol rows were run on 2026-12-22 on the same deck with its generated netlist, six runs at once, with reltol = 1e-4 and chgtol = 2e-15 kept, so Newton converges as tightly as before and only the truncation-error tolerance widens. trtol = 50 takes 45% fewer iterations, and the 17 bits, the largest hold (0.040 mV) and the largest step departure (0.037 mV) are those of trtol = 7, with V_N within 11 uV. A whole `signoff run` of signoff/haadelta.toml with trtol = 50 (on 8 cores, 2026-12-22) then took 25.4 minutes and 165 minutes of CPU time, and found one wrong clock: at ff_1p32V_m40C in the fast range, 10% of span, the held bit flipped at 7.3244 us, in the first step after the clock source's breakpoint, while clk was still low (the next item under Whole modulator gives the cause). The benches now mark each clock edge with a breakpoint 2 ns ahead (benches/clock.spice and benches/clock_edges.sp), which costs 3% more iterations on this deck and ran a 9-clock deck of that case through with the same bits as trtol = 7; trtol = 50 is kept with it. The 'Seconds a clock' of the last two rows were taken with eight and nine other runs on the machine. The same deck at ss_1p08V_m40C took 46,170 iterations with trtol = 7.
 
 Accepted points are those written to the raw file; ngspice's own count of time points, which the iterations a point divide, includes the points that it rejected. Seconds are ngspice's analysis time, which moved by up to 15% between two runs of one netlist as the machine's load changed, so the iterations are the measure. With the ramp generator, 128-clock conversions at five inputs (6.7, 10.7, 50.7, 89.3 and 93.3% of span) in the fast range agreed with the previous netlists within 0.0076% of span at tt_1p20V_27C and 0.0036% at ss_1p08V_m40C, with the same counts of ones, and took 15.6% fewer iterations. Power at tt was unchanged (0.442 and 4.858 uW).
 
@@ -104,6 +105,8 @@ Accepted points are those written to the raw file; ngspice's own count of time p
 - With the fitted law, the snr bench at ff_1p32V_m40C in the slow range read 74.8 dB (seeds 2 and 3: 74.1 and 75.8 dB), against 77.98 dB in the last CI run with the linear model. The noiseless model's line error there is -50 uV at 5% and +35 uV at 95% of span, an extrapolation of the law from 7 and 93%.
 - In the run of signoff/haadelta.toml on the kept netlists (commit 782717a's circuits), the snr row read 71.57 dB at ff_1p08V_85C in the slow range against 72 dB, and 73.4 to 78.8 dB in the other nine cases. With that corner's fitted parameters, the model reads 75.08 dB with slew and skew set to zero and 71.57 dB as fitted; noiseless, 87.5 and 74.8 dB. So the slew and skew terms, which describe steps towards vrefp at the low end of the span that fall short while the OTA slews, cost 3.5 dB there. They are steady from one netlist to the next (-2.91e-3 and 1.50e-3 with the NAND-driven and the inverter-driven left-plate phases alike), while the offset, tilt and bow moved and took the figure from 73.06 to 71.57 dB. The noise seed moves it as much: seeds 2, 3 and 4 read 72.51, 73.82 and 73.48 dB. The same run's transistor conversions at that corner deviate from a straight line by -19.3, +5.2, -9.2 and -6.5 uV at 5, 10, 90 and 95% of span (the 50% point, +29.8 uV, is the orbit), and the model agrees with them within 0.0008% of span at 10, 50 and 90%. The row is open on the pending list with this figure. More slew current in the slow range is the likely fix: the slow range's supply power is 0.44 uW against its 1.5 uW limit. It is not tried yet.
 - One of the twenty offset samples (sample 16, tt_1p20V_27C, fast range) stopped with "timestep too small" at 5.371 us, where the clock source's rising edge starts, and ngspice reported the solution as NaN in every attempt after that breakpoint. Unlike the NAND stop, no node was out of the rails at the last accepted point, and nothing moved but the slow bias and the held comparator nodes. Both stops of this work, and the start-up stop of an earlier run, came at the first step after a rising edge of the clock source that followed a stretch of steps at the maximum step of tclk/40. The cause inside ngspice or the OSDI models is not found. The row and the two project rows on the same sample are open on the pending list.
+- The wrong clock of the trtol = 50 run (ff_1p32V_m40C, fast range, 10% of span, 7.3244 us) was read node by node on a 9-clock deck. The step before the clock source's breakpoint was 23.3 ns long; in the first step after it, 0.26 ns, the bit latch inside the comparator went from bit = 0 to 1.03 V and bitb to 0.14 V, and the feedback select followed, while both latch inputs (sa and sb) stayed at the supply within 13 mV and the first bench inverter had not switched. That step is about ten times the latch's time constant (a few fF against some 200 uS at that corner), so the step's equation has the latch's other state near its solutions, and Newton settled there. ngspice's truncation test of the first step after a breakpoint divides the change by the sum of that step and the one before, so after a 23 ns step it reads the flip about ninety times too small; with trtol = 7 it still rejected it, with trtol = 50 it did not. MIM capacitors of 10 or 20 fF on bit and bitb did not remove the flip; a breakpoint 2 ns before each edge, so that the step into the edge is under about 1 ns, did.
+- The stops are a different failure: ngspice reports NaN in every attempt after one Newton solve fails, because it retries from that solve's last iterate and the kit's PSP model, compiled for OSDI, limits no voltage. The offset sample 16 deck (6 clocks) reproduces its stop; the last accepted point lies exactly on the clock source's breakpoint at 5.37109375 us. itl4 = 30 or 100 did not run it through. To count stops, the start-up bench at ff_1p32V_m40C in the fast range was run with the supply through 10 Ohm, 10 Ohm and 1 pF, or 100 Ohm, 4 fF on every node, a maximum step of tclk/80, and as is, each at trtol = 7, 30 and 50: 2, 1 and 3 of the six stopped, all with the supply through a resistor. With the clock source made smooth (tanh of a sine, no breakpoints), all nine supply-through-resistor cases stopped, eight of them at about 1.94 us, where a 24 ns step met the start of the second clock's falling edge, so a breakpoint is not needed for a stop: a long step into a switching event is enough. Of the same stopped cases and the sample 16 deck, 1 pS on every node (rshunt = 1e12) left 13 of 16 stopped, and the MIM capacitor's 55 mOhm series resistor taken out left 6 of 8. With the breakpoint 2 ns before each edge, 3 of 7 of the stopped cases still stopped (one during the supply ramp at 91 ns, two within 0.4 ns of a clock edge). The benches' ideal supply stops far less often: one long transient in about a hundred in each CI run.
 
 ## Measurement
 

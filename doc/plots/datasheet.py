@@ -45,6 +45,10 @@ class InputError(Exception):
     """An input file that is missing or cannot be read."""
 
 
+class StoppedRun(InputError):
+    """A bench whose simulation stopped, so that its run has no figure to draw."""
+
+
 class Run:
     """One bench run: a folder spec/BENCH/CORNER_KEY_VALUE... of a run folder."""
 
@@ -178,6 +182,9 @@ def read_density(run):
     path = run.folder / "command.log"
     text = run.text("command.log")
     lines = DENSITY_LINE.findall(text)
+    stopped = [line for line in text.splitlines() if line.startswith("haadelta.fitted: error:")]
+    if not lines and stopped:
+        raise StoppedRun(f"{path}: {stopped[0]}")
     if not lines:
         raise InputError(f"{path}: no line 'input P%: N ones of M, error E% of span'")
 
@@ -203,7 +210,11 @@ def density_error(folders, corners, rows):
     for rate_range, axis in zip(RANGES, axes):
         clocks = set()
         for run in runs[rate_range]:
-            inputs, errors, count = read_density(run)
+            try:
+                inputs, errors, count = read_density(run)
+            except StoppedRun as error:
+                print(f"datasheet.py: left out of density_error.png, its bench gave no figure: {error}")
+                continue
             clocks.add(count)
             marker = MARKERS[list(corners).index(run.corner) % len(MARKERS)]
             axis.plot(inputs, errors, marker=marker, linestyle="none", fillstyle="none", label=run.corner)

@@ -46,6 +46,8 @@ Include circuits/*.spice (or the extracted netlists that `signoff extract` write
 
 The operating point then converges at every corner in both ranges with no node sets. noopiter is needed at ss_1p08V_m40C, where the first direct Newton iteration fails. Start the transient with reset high, as a frame does: reset clears the set-reset latch that holds the bit, and the comparator makes no decision in the reset clock, so the bit is 0 from the operating point on and no .ic is needed. chgtol must stay below the charge of a logic node: with the default, the bit latch flipped in single long time steps while a slow clock edge was the only thing moving. trtol = 50 widens only the truncation-error test, to trtol times reltol = 5e-3 (3.5e-3 with reltol = 5e-4 and the default trtol of 7), while Newton still converges to 1e-4; a conversion then takes a little over half the time. cshunt puts 2 fF on every node, about the least wiring and junction that a drawn node has, because high-impedance stack nodes kicked by clock edges and a comparator regenerating from a near-zero input stopped long transients.
 
+Give your deck a breakpoint about 2 ns before each clock edge, as benches/clock.spice does with a pulse source that drives only a resistor (Vbrk, Rbrk). ngspice judges the first step after a breakpoint against the sum of that step and the one before it, so after a long step up to the clock source's edge it can accept a step in which the bit latch flips; with trtol = 50 one density conversion flipped there until the benches had these breakpoints. Long transients still stop now and then with "timestep too small" (about one in a hundred in a CI run, the design notes give the cases), so check the log of every run.
+
 Every conversion bench reads the integrator clock by clock, and you can do the same in your deck: the change of outn - outp across each p1 should stay within a few tens of microvolts (under 1 mV for the largest step at the ss corners), and each p2 step should be g (vin - vref) within a millivolt. A wrong clock moves either by tens of millivolts, while the count of ones hides it.
 
 ## Layout
@@ -122,23 +124,23 @@ The second runs flow/run.sh, which takes rtl/ through the kit's stock OpenROAD f
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row in the `signoff run` of signoff/haadelta.toml that `.ci/run` made in a fresh clone of commit 782717a on 2026-12-22, over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. The run took 44 minutes on 8 cores and 4.9 hours of CPU time (.ci/run whole), and its verdict is SIGNOFF OPEN: every row that fails is on the pending list.
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row in a `signoff run` of signoff/haadelta.toml on the netlists and options of commit ec167e8, made on 8 cores on 2026-12-22, over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. The run took 26 minutes and 2.8 hours of CPU time, and its verdict is SIGNOFF FAIL only because the rows on the pending list were not yet listed there; `.ci/run` prints the same figures with the pending list below.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical, function_corners | at most 2% of span | 0.469% | every corner, the count quantization | extracted core | met |
-| density | at most 2% of span | 0.156% | every corner | extracted core | met |
+| function_typical, function_corners | at most 2% of span | 0.469% | every corner, the count quantization | extracted core | met at typical; open at every corner: one of ten runs stopped |
+| density | at most 2% of span | 0.156% | nine of ten runs | extracted core | open: the conversion at 95% of span at ss_1p08V_m40C fast stopped |
 | ota_gain | at least 66 dB | 71.6 dB | ss_1p08V_85C fast | extracted OTA and DDA | met |
-| offset | within +-20 mV at 3 sigma | -5.09 to 5.14 mV | tt_1p20V_27C fast, 19 of 20 samples | extracted core | open: sample 16 stopped |
+| offset | within +-20 mV at 3 sigma | -5.31 to 5.42 mV | tt_1p20V_27C fast, 20 samples | extracted core | met |
 | noise | at most 22 uV rms | 17.8 uV | ff_1p08V_85C slow, 85 C | .noise plus simulated kT/C, an estimate | met |
-| snr | at least 72 dB | 71.57 dB | ff_1p08V_85C slow | model | missed at that corner, open |
-| snr_stretch | at least 78 dB | 71.57 dB | ff_1p08V_85C slow | model | missed (stretch) |
-| agreement | at most 0.5% of span | 0.0039% | ss_1p08V_85C fast | model and extracted core | met |
+| snr | at least 72 dB | 71.68 dB | ff_1p08V_85C slow | model | missed at that corner, open |
+| snr_stretch | at least 78 dB | 71.68 dB | ff_1p08V_85C slow | model | missed (stretch) |
+| agreement | at most 0.5% of span | 0.0034% | ss_1p08V_85C fast, nine of ten runs | model and extracted core | open: the same stopped run |
 | power_slow | at most 1.5 uW | 0.440 uW | tt_1p20V_27C | extracted core | met |
-| power_fast | at most 10 uW | 4.83 uW | tt_1p20V_27C | extracted core | met |
+| power_fast | at most 10 uW | 4.81 uW | tt_1p20V_27C | extracted core | met |
 | stability_dm | at least 60 deg | 64.9 deg | ff_1p32V_m40C fast | extracted core | met |
 | stability_cm | at least 60 deg | 61.5 deg | tt_1p20V_27C slow | extracted core | met |
-| startup | at most 10 mV | 4.82 mV | ff_1p08V_85C slow | extracted core | met |
+| startup | at most 10 mV | 4.80 mV | ff_1p08V_85C slow | extracted core | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | Icarus | met |
 | logic_setup, logic_hold, logic_route | at least 0 ns, 0 | 37.8 ns, 0.118 ns, 0 violations | | stock flow | met |
 
@@ -146,12 +148,12 @@ The project adds its own rows in signoff/haadelta.toml, judged in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| step_error, the model's one-step error (largest mean at 10, 50 and 90% of span) | at most 20 uV | 14.4 uV | ss_1p08V_85C fast | met |
-| hold, change of V across any p1 of the density conversions | at most 2 mV | 0.78 mV | ss_1p08V_85C fast | met |
-| step, departure of any p2 step from g (vin - vref) | at most 2 mV | 1.00 mV | ss_1p08V_85C fast | met |
-| offset_hold, offset_step, the same in each offset sample | at most 2 mV | 0.103 and 1.21 mV | 19 of 20 samples | open: sample 16 stopped |
+| step_error, the model's one-step error (largest mean at 10, 50 and 90% of span) | at most 20 uV | 13.8 uV | ss_1p08V_85C fast, nine of ten runs | open: the same stopped run |
+| hold, change of V across any p1 of the density conversions | at most 2 mV | 0.80 mV | ss_1p08V_85C fast, nine of ten runs | open: the same stopped run |
+| step, departure of any p2 step from g (vin - vref) | at most 2 mV | 1.03 mV | ss_1p08V_85C fast, nine of ten runs | open: the same stopped run |
+| offset_hold, offset_step, the same in each offset sample | at most 2 mV | 0.102 and 1.21 mV | 20 samples | met |
 
-Two locked rows are open. The snr row is missed at one case: the model now carries the transistors' slewing, fitted at 7, 31, 69 and 93% of span, and its slew and skew terms cost 3.5 dB at ff_1p08V_85C in the slow range, where seed 1 reads 71.57 dB and seeds 2 to 4 read 72.5 to 73.8 dB; the other nine cases read 73.4 to 78.8 dB. The last linear model read 77.98 dB at its worst corner, because it could not see that error. One offset sample of twenty stopped with "timestep too small" at the clock source's edge, where ngspice's solution turned NaN after the breakpoint; the other nineteen meet the row. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow, 4.29 uW), the pixel's readout gate left out of the clock enable (logic_bench, 7 failed words), and the vbcp diode drawn 40 um wide in place of 0.4 um (ota_gain, 48.1 dB at ss_1p08V_85C in the fast range). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS. The items still open are in signoff/pending, which `make test` prints first.
+Every figure that was measured meets its row except the snr row. The snr row is missed at one case: the model carries the transistors' slewing, fitted at 7, 31, 69 and 93% of span, and its slew and skew terms cost about 3.5 dB at ff_1p08V_85C in the slow range, which reads 71.68 dB; the other nine cases read 73.6 to 79.0 dB. One of the fifty density conversions (95% of span at ss_1p08V_m40C in the fast range) stopped with "timestep too small" during the comparator's first decision after reset, so the six rows that the density bench measures have no figure at that case and are on the pending list; the design notes give what was found. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow), the pixel's readout gate left out of the clock enable (logic_bench), and the vbcp diode drawn 40 um wide in place of 0.4 um (ota_gain). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS. The items still open are in signoff/pending, which `make test` prints first.
 
 ## Model
 

@@ -57,29 +57,29 @@ The benches drive vin through 100 kOhm and 20 fF, the references and vcm through
 
 ## Electrical characteristics
 
-Every figure below comes from the `signoff run` of signoff/haadelta.toml that `.ci/run` made on 2026-12-22 in a fresh clone of commit 782717a, with Newton converged to reltol = 1e-4, over the five corners tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C, in both ranges. Its verdict is SIGNOFF OPEN, with the snr row and one offset sample open. Transistor figures simulate the OTA, the DDA and the comparator from their extracted layouts (C only), and the bias, switches, capacitors, clock generator, feedback select and the comparator clock's NOR from their schematics with estimated wire loads. Typical is tt_1p20V_27C; minimum and maximum are taken over the ten corner and range cases.
+Every figure below comes from a `signoff run` of signoff/haadelta.toml on the netlists and options of commit ec167e8, made on 8 cores on 2026-12-22, with Newton converged to reltol = 1e-4 and trtol = 50, over the five corners tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C, in both ranges. One of its fifty density conversions stopped (95% of span at ss_1p08V_m40C in the fast range), so the rows from the density bench give nine of the ten cases. Transistor figures simulate the OTA, the DDA and the comparator from their extracted layouts (C only), and the bias, switches, capacitors, clock generator, feedback select and the comparator clock's NOR from their schematics with estimated wire loads. Typical is tt_1p20V_27C; minimum and maximum are taken over the ten corner and range cases.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| Ones-density error over 128 clocks at 10, 50 and 90% of span | | 0.156 | 0.156 | at most 2 | % of span | transistors |
-| Ones-density error over 128 clocks at 5 to 95% of span | | 0.469 | 0.469 | at most 2 | % of span | transistors |
+| Ones-density error over 128 clocks at 10, 50 and 90% of span, nine of ten cases | | 0.156 | 0.156 | at most 2 | % of span | transistors |
+| Ones-density error over 128 clocks at 5 to 95% of span, nine of ten cases | | 0.469 | 0.469 | at most 2 | % of span | transistors |
 | OTA DC gain with its integrator load, over +-0.2 V | 71.6 | 81.8 (slow), 81.9 (fast) | 84.6 | at least 66 | dB | transistors |
-| Input-referred offset, mean -3 sigma to mean +3 sigma, 19 of 20 mismatch samples, fast range | -5.09 | 0.02 | 5.14 | +-20 | mV | transistors; sample 16 stopped |
+| Input-referred offset, mean -3 sigma to mean +3 sigma, 20 mismatch samples, fast range | -5.31 | 0.05 | 5.42 | +-20 | mV | transistors |
 | Input-referred noise of the decimated output at 85 C | 15.95 | 17.3 (slow), 16.1 (fast) | 17.8 | at most 22 | uV rms | .noise with the kT/C of p1 and p2 simulated, an estimate |
-| SNR, 100 DC inputs from 5 to 95% of span, one frame each | 71.57 | 75.7 (slow), 78.8 (fast) | 78.8 | at least 72 | dB | model with the fitted step law; missed at ff_1p08V_85C, slow range |
-| SNR in the slow range | 71.57 | 75.7 | 76.0 | at least 78 (stretch) | dB | model |
-| Model estimate against the transistors' estimate, 128 clocks, 10, 50 and 90% of span | 0.0008 | 0.0012 (slow), 0.0014 (fast) | 0.0039 | at most 0.5 | % of span | model and transistors |
-| Model's one-step error, largest mean at 10, 50 and 90% of span | 3.3 | 4.8 (slow), 5.6 (fast) | 14.4 | at most 20 (project) | uV | model and transistors |
-| Change of the integrator across any p1 | 0.08 | 0.14 (slow), 0.50 (fast) | 0.78 | at most 2 (project) | mV | transistors |
-| Departure of any p2 step from g (vin - vref) | 0.12 | 0.12 (slow), 0.65 (fast) | 1.00 | at most 2 (project) | mV | transistors |
+| SNR, 100 DC inputs from 5 to 95% of span, one frame each | 71.68 | 76.0 (slow), 78.6 (fast) | 79.0 | at least 72 | dB | model with the fitted step law; missed at ff_1p08V_85C, slow range |
+| SNR in the slow range | 71.68 | 76.0 | 76.0 | at least 78 (stretch) | dB | model |
+| Model estimate against the transistors' estimate, 128 clocks, 10, 50 and 90% of span, nine of ten cases | 0.0007 | 0.0017 (slow), 0.0017 (fast) | 0.0034 | at most 0.5 | % of span | model and transistors |
+| Model's one-step error, largest mean at 10, 50 and 90% of span, nine of ten cases | 3.0 | 6.8 (slow), 6.7 (fast) | 13.8 | at most 20 (project) | uV | model and transistors |
+| Change of the integrator across any p1, nine of ten cases | 0.09 | 0.10 (slow), 0.47 (fast) | 0.80 | at most 2 (project) | mV | transistors |
+| Departure of any p2 step from g (vin - vref), nine of ten cases | 0.14 | 0.15 (slow), 0.61 (fast) | 1.03 | at most 2 (project) | mV | transistors |
 | Phase margin of the differential loop, least of p1, p2 and reset | 64.9 | 70.4 (slow), 67.5 (fast) | 71.6 | at least 60 | deg | transistors |
 | Phase margin of the common-mode loop, least of p1, p2 and reset | 61.5 | 61.5 (slow), 83.7 (fast) | 97.7 | at least 60 | deg | transistors |
-| Output common mode 32 clocks after a supply ramp, from either rail | 0.32 | 1.17 (slow), 1.49 (fast) | 4.82 | at most 10 | mV | transistors |
+| Output common mode 32 clocks after a supply ramp, from either rail | 0.29 | 1.16 (slow), 1.49 (fast) | 4.80 | at most 10 | mV | transistors |
 | Supply power of the modulator, slow range | | 0.440 | | at most 1.5 | uW | transistors, tt only |
-| Supply power of the modulator, fast range | | 4.83 | | at most 10 | uW | transistors, tt only |
+| Supply power of the modulator, fast range | | 4.81 | | at most 10 | uW | transistors, tt only |
 | Power of one coefficient generator and one pixel decimator at 20.48 MHz | | | 81.6 | | uW | flow's power report, worse Liberty corner (run of 2026-12-21) |
 
-Every complete conversion gave exactly the ideal count, 7, 13, 64, 115 and 121 ones of 128 at 5, 10, 50, 90 and 95% of span, so the density errors are the count quantization alone. One offset sample stopped (the design notes give what was found); no other transient stopped. The SNR comes from a model whose step law carries the transistors' offset across the span, their slewing on large steps and the change of the step with the output, fitted at 7, 31, 69 and 93% of span at each corner, so it is lower than the linear model of earlier runs: at ff_1p08V_85C in the slow range the slew terms cost 3.5 dB, and the figure moves by about a dB with the noise seed. The decimator's power covers the block that the flow builds, one generator with one pixel and its clock tree, at the flow's default switching activity; the generator is shared by the array, so a pixel's own share is much lower.
+Every complete conversion gave exactly the ideal count, 7, 13, 64, 115 and 121 ones of 128 at 5, 10, 50, 90 and 95% of span, so the density errors are the count quantization alone. One density conversion stopped with "timestep too small" during the comparator's first decision after reset (the design notes give what was found); no other transient of the run stopped. The SNR comes from a model whose step law carries the transistors' offset across the span, their slewing on large steps and the change of the step with the output, fitted at 7, 31, 69 and 93% of span at each corner: at ff_1p08V_85C in the slow range the slew terms cost about 3.5 dB, and the figure moves by about a dB with the noise seed and by half a dB between runs whose time steps differ. The decimator's power covers the block that the flow builds, one generator with one pixel and its clock tree, at the flow's default switching activity; the generator is shared by the array, so a pixel's own share is much lower.
 
 ## Curves
 
@@ -103,7 +103,7 @@ Supply power at tt in both ranges:
 
 ![power](plots/power.png)
 
-doc/plots/datasheet.py draws these five from a signoff run's folder (`make plots RUN=...`, here the CI run's build/signoff/haadelta).
+doc/plots/datasheet.py draws these five from a signoff run's folder (`make plots RUN=...`, here the run above, build/signoff/haadelta).
 
 ## Layout
 
@@ -113,8 +113,8 @@ doc/plots/datasheet.py draws these five from a signoff run's folder (`make plots
 | cmfb | 2853 um2 | ![cmfb](plots/layout_cmfb.png) |
 | comparator | 209 um2 | ![comparator](plots/layout_comparator.png) |
 
-Each has zero DRC errors and an LVS match in its own configuration (signoff/ota.toml, cmfb.toml, comparator.toml), which also holds one row on the block alone. The areas are the figures of those configurations in the same CI run, where each ended SIGNOFF PASS. doc/plots/layouts.py draws the pictures from build/layout.
+Each has zero DRC errors and an LVS match in its own configuration (signoff/ota.toml, cmfb.toml, comparator.toml), which also holds one row on the block alone. The areas are the figures of those configurations in runs made after the run above on the same commit, where each ended SIGNOFF PASS. doc/plots/layouts.py draws the pictures from build/layout.
 
 ## Not yet shown
 
-The 2 by 2 pixel tile around one shared coefficient generator is not built. A 128-clock transistor conversion takes 219 to 256 s of ngspice analysis time when eight run at once on 8 cores, against the 60 s that the plan aimed at. The SNR row is missed at ff_1p08V_85C in the slow range, and the stretch SNR of 78 dB is missed in the whole slow range; the design notes give the analysis.
+The 2 by 2 pixel tile around one shared coefficient generator is not built. A 128-clock transistor conversion takes 137 s of ngspice analysis time alone at tt_1p20V_27C in the fast range, and 135 to 170 s when eight run at once on 8 cores, against the 60 s that the plan aimed at. One density conversion stopped in the run above, so six rows lack a figure at one case. The SNR row is missed at ff_1p08V_85C in the slow range, and the stretch SNR of 78 dB is missed in the whole slow range; the design notes give the analysis.

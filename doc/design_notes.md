@@ -76,6 +76,7 @@ Accepted points are those written to the raw file; ngspice's own count of time p
 - The CI run on commit 782717a of 2026-12-22, in a fresh clone with an empty HOME on 8 cores, exited 0 in 44 minutes with 17,543 s of user CPU time (4.9 hours), against 97 minutes and 12.0 hours on 4169947. ota, cmfb and comparator ended SIGNOFF PASS, and haadelta SIGNOFF OPEN (spec 19 of 23 items in 2520 s, faults 3 of 3 in 29 s against 395 s before). A 128-clock conversion took 219 to 256 s of ngspice analysis time in the density bench with eight runs at once. The savings come from the agreement bench's 30 conversions, now taken from the density bench, the vbcp diode fault aimed at the DC gain bench, and the ramp clock generator. The one stop was offset sample 16. Its values.csv equals, value for value, that of a `signoff run` of the same configuration made just before it on the same netlists. The run was not made under two cores: spread over two cores, its CPU time alone would take about 147 minutes, against the 100 minutes that a 2-core CI must meet.
 
 - `make drivers` converted four inputs (7.3, 31.1, 69.1 and 92.7% of span) with four clock drivers (the benches' two logic inverters, and a source through 100 Ohm with 1 ns edges, 300 Ohm with 2 ns edges and 1 kOhm with 5 ns edges), in the slow range at ff_1p08V_85C and ss_1p08V_m40C and in the fast range at ss_1p08V_m40C, on the netlists of commit 782717a on 2026-12-22: 48 conversions of 128 clocks. 47 ran through with no wrong clock. Their largest change across a p1 was 0.63 mV and their largest step departure 0.81 mV, both at 7.3% of span with 1 kOhm and 5 ns at ss_1p08V_m40C in the fast range, against tens of mV for a wrong clock. For each input the four drivers gave corrected estimates within 0.003% of span of one another. One conversion stopped: ss_1p08V_m40C in the slow range, 1 kOhm with 5 ns edges, 7.3% of span, "timestep too small" at 1.30469 ms, where the clock source's rising edge starts. The first try of the buffered runs at ff_1p08V_85C timed out after 30 minutes while a full `signoff run` held all eight cores, and it ran through when repeated alone.
+- `make drivers` was run again on 2026-12-22 with trtol = 50 and the clock-edge breakpoints (the netlists and options of commit ec167e8), as 48 single-input runs six at once on cores that .ci/run was not using. 46 ran through with no wrong clock: the largest change across a p1 was 0.56 mV and the largest step departure 0.72 mV, and at each input the four drivers gave corrected estimates within 0.0054% of span of one another. Two stopped with "timestep too small", both at ss_1p08V_m40C in the slow range with clk through 1 kOhm and 5 ns edges: at 31.1% of span at 1.01563 ms, inside a falling clock edge, and at 69.1% of span at 1.22656 ms, where a rising edge starts. A first run with trtol = 50 before the clock-edge breakpoints, stopped after 28 of the 48 to free the cores, had one stop in the same driver and corner (7.3% of span, 2 ns into a falling edge at 468.75 us) and no wrong clock.
 
 ## Drawn blocks
 

@@ -190,9 +190,9 @@ show is listed here with its fix and with the test or run that covers it now.
        reltol = 1e-4 (45% fewer iterations), the density and snr benches
        share one run of the step, droop and comparator benches at each
        corner, and the offset bench converts 16 clocks.
-     - .ci/run in a fresh clone, its wall time and CPU time in the design
-       notes; cpu_budget on the pending list until a conversion meets its
-       aim and CI fits two cores
+     - .ci/run in a fresh clone held to two cores (79 minutes), its wall
+       time and CPU time in the design notes; cpu_budget on the pending
+       list until a conversion meets its aim
    * - R4.2
      - About 80% of a conversion's time points lie 1 to 8 ns after a clock
        edge, in a cascade of about 30 gate transitions one after another:

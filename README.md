@@ -124,7 +124,7 @@ The second runs flow/run.sh, which takes rtl/ through the kit's stock OpenROAD f
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row in a `signoff run` of signoff/haadelta.toml on the netlists and options of commit ec167e8, made on 8 cores on 2026-12-22, over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. The run took 26 minutes and 2.8 hours of CPU time, and its verdict is SIGNOFF FAIL only because the rows on the pending list were not yet listed there; `.ci/run` prints the same figures with the pending list below.
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row in the `signoff run` of signoff/haadelta.toml that `.ci/run` made in a fresh clone of commit ec167e8 on 2026-12-22, held to two cores (`taskset -c 0,1`), over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. .ci/run took 79 minutes and 2.6 hours of CPU time on the two cores and exited 0; the verdict of signoff/haadelta.toml is SIGNOFF OPEN (every row that fails is on the pending list), and ota, cmfb and comparator end SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -153,7 +153,7 @@ The project adds its own rows in signoff/haadelta.toml, judged in the same run:
 | step, departure of any p2 step from g (vin - vref) | at most 2 mV | 1.03 mV | ss_1p08V_85C fast, nine of ten runs | open: the same stopped run |
 | offset_hold, offset_step, the same in each offset sample | at most 2 mV | 0.102 and 1.21 mV | 20 samples | met |
 
-Every figure that was measured meets its row except the snr row. The snr row is missed at one case: the model carries the transistors' slewing, fitted at 7, 31, 69 and 93% of span, and its slew and skew terms cost about 3.5 dB at ff_1p08V_85C in the slow range, which reads 71.68 dB; the other nine cases read 73.6 to 79.0 dB. One of the fifty density conversions (95% of span at ss_1p08V_m40C in the fast range) stopped with "timestep too small" during the comparator's first decision after reset, so the six rows that the density bench measures have no figure at that case and are on the pending list; the design notes give what was found. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow), the pixel's readout gate left out of the clock enable (logic_bench), and the vbcp diode drawn 40 um wide in place of 0.4 um (ota_gain). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS. The items still open are in signoff/pending, which `make test` prints first.
+Every figure that was measured meets its row except the snr row. The snr row is missed at one case: the model carries the transistors' slewing, fitted at 7, 31, 69 and 93% of span, and its slew and skew terms cost about 3.5 dB at ff_1p08V_85C in the slow range, which reads 71.68 dB; the other nine cases read 73.6 to 79.0 dB. One of the fifty density conversions (95% of span at ss_1p08V_m40C in the fast range) stopped with "timestep too small" during the comparator's first decision after reset, so the six rows that the density bench measures have no figure at that case and are on the pending list; the design notes give what was found. The planted faults are caught: the range switch gated by range instead of its inverse (power_slow, 4.29 uW), the pixel's readout gate left out of the clock enable (logic_bench, 7 failed words), and the vbcp diode drawn 40 um wide in place of 0.4 um (ota_gain, 48.1 dB at ss_1p08V_85C in the fast range). The OTA's configuration catches its own layout fault (an output cascode gate left unconnected) by LVS. The items still open are in signoff/pending, which `make test` prints first.
 
 ## Model
 

@@ -57,7 +57,7 @@ The benches drive vin through 100 kOhm and 20 fF, the references and vcm through
 
 ## Electrical characteristics
 
-Every figure below comes from a `signoff run` of signoff/haadelta.toml on the netlists and options of commit ec167e8, made on 8 cores on 2026-12-22, with Newton converged to reltol = 1e-4 and trtol = 50, over the five corners tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C, in both ranges. One of its fifty density conversions stopped (95% of span at ss_1p08V_m40C in the fast range), so the rows from the density bench give nine of the ten cases. Transistor figures simulate the OTA, the DDA and the comparator from their extracted layouts (C only), and the bias, switches, capacitors, clock generator, feedback select and the comparator clock's NOR from their schematics with estimated wire loads. Typical is tt_1p20V_27C; minimum and maximum are taken over the ten corner and range cases.
+Every figure below comes from the `signoff run` of signoff/haadelta.toml that `.ci/run` made on 2026-12-22 in a fresh clone of commit ec167e8 on two cores, with Newton converged to reltol = 1e-4 and trtol = 50, over the five corners tt_1p20V_27C, ss_1p08V_85C, ff_1p32V_m40C, ss_1p08V_m40C and ff_1p08V_85C, in both ranges. One of its fifty density conversions stopped (95% of span at ss_1p08V_m40C in the fast range), so the rows from the density bench give nine of the ten cases. Transistor figures simulate the OTA, the DDA and the comparator from their extracted layouts (C only), and the bias, switches, capacitors, clock generator, feedback select and the comparator clock's NOR from their schematics with estimated wire loads. Typical is tt_1p20V_27C; minimum and maximum are taken over the ten corner and range cases.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ Supply power at tt in both ranges:
 
 ![power](plots/power.png)
 
-doc/plots/datasheet.py draws these five from a signoff run's folder (`make plots RUN=...`, here the run above, build/signoff/haadelta).
+doc/plots/datasheet.py draws these five from a signoff run's folder (`make plots RUN=...`, here a `signoff run` on 8 cores of the same commit, whose values.csv and density logs equal the CI run's).
 
 ## Layout
 
@@ -113,8 +113,8 @@ doc/plots/datasheet.py draws these five from a signoff run's folder (`make plots
 | cmfb | 2853 um2 | ![cmfb](plots/layout_cmfb.png) |
 | comparator | 209 um2 | ![comparator](plots/layout_comparator.png) |
 
-Each has zero DRC errors and an LVS match in its own configuration (signoff/ota.toml, cmfb.toml, comparator.toml), which also holds one row on the block alone. The areas are the figures of those configurations in runs made after the run above on the same commit, where each ended SIGNOFF PASS. doc/plots/layouts.py draws the pictures from build/layout.
+Each has zero DRC errors and an LVS match in its own configuration (signoff/ota.toml, cmfb.toml, comparator.toml), which also holds one row on the block alone. The areas are the figures of those configurations in the same CI run, where each ended SIGNOFF PASS. doc/plots/layouts.py draws the pictures from build/layout.
 
 ## Not yet shown
 
-The 2 by 2 pixel tile around one shared coefficient generator is not built. A 128-clock transistor conversion takes 137 s of ngspice analysis time alone at tt_1p20V_27C in the fast range, and 135 to 170 s when eight run at once on 8 cores, against the 60 s that the plan aimed at. One density conversion stopped in the run above, so six rows lack a figure at one case. The SNR row is missed at ff_1p08V_85C in the slow range, and the stretch SNR of 78 dB is missed in the whole slow range; the design notes give the analysis.
+The 2 by 2 pixel tile around one shared coefficient generator is not built. A 128-clock transistor conversion takes 137 s of ngspice analysis time alone at tt_1p20V_27C in the fast range, and 135 to 170 s when eight run at once on 8 cores, against the 60 s that the plan aimed at. One density conversion stopped in that run, so six rows lack a figure at one case. The SNR row is missed at ff_1p08V_85C in the slow range, and the stretch SNR of 78 dB is missed in the whole slow range; the design notes give the analysis.

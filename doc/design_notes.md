@@ -108,7 +108,7 @@ Accepted points are those written to the raw file; ngspice's own count of time p
 - One of the twenty offset samples (sample 16, tt_1p20V_27C, fast range) stopped with "timestep too small" at 5.371 us, where the clock source's rising edge starts, and ngspice reported the solution as NaN in every attempt after that breakpoint. Unlike the NAND stop, no node was out of the rails at the last accepted point, and nothing moved but the slow bias and the held comparator nodes. Both stops of this work, and the start-up stop of an earlier run, came at the first step after a rising edge of the clock source that followed a stretch of steps at the maximum step of tclk/40. The cause inside ngspice or the OSDI models is not found. The row and the two project rows on the same sample are open on the pending list.
 - The wrong clock of the trtol = 50 run (ff_1p32V_m40C, fast range, 10% of span, 7.3244 us) was read node by node on a 9-clock deck. The step before the clock source's breakpoint was 23.3 ns long; in the first step after it, 0.26 ns, the bit latch inside the comparator went from bit = 0 to 1.03 V and bitb to 0.14 V, and the feedback select followed, while both latch inputs (sa and sb) stayed at the supply within 13 mV and the first bench inverter had not switched. That step is about ten times the latch's time constant (a few fF against some 200 uS at that corner), so the step's equation has the latch's other state near its solutions, and Newton settled there. ngspice's truncation test of the first step after a breakpoint divides the change by the sum of that step and the one before, so after a 23 ns step it reads the flip about ninety times too small; with trtol = 7 it still rejected it, with trtol = 50 it did not. MIM capacitors of 10 or 20 fF on bit and bitb did not remove the flip; a breakpoint 2 ns before each edge, so that the step into the edge is under about 1 ns, did.
 - The stops are a different failure: ngspice reports NaN in every attempt after one Newton solve fails, because it retries from that solve's last iterate and the kit's PSP model, compiled for OSDI, limits no voltage. The offset sample 16 deck (6 clocks) reproduces its stop; the last accepted point lies exactly on the clock source's breakpoint at 5.37109375 us. itl4 = 30 or 100 did not run it through. To count stops, the start-up bench at ff_1p32V_m40C in the fast range was run with the supply through 10 Ohm, 10 Ohm and 1 pF, or 100 Ohm, 4 fF on every node, a maximum step of tclk/80, and as is, each at trtol = 7, 30 and 50: 2, 1 and 3 of the six stopped, all with the supply through a resistor. With the clock source made smooth (tanh of a sine, no breakpoints), all nine supply-through-resistor cases stopped, eight of them at about 1.94 us, where a 24 ns step met the start of the second clock's falling edge, so a breakpoint is not needed for a stop: a long step into a switching event is enough. Of the same stopped cases and the sample 16 deck, 1 pS on every node (rshunt = 1e12) left 13 of 16 stopped, and the MIM capacitor's 55 mOhm series resistor taken out left 6 of 8. With the breakpoint 2 ns before each edge, 3 of 7 of the stopped cases still stopped (one during the supply ramp at 91 ns, two within 0.4 ns of a clock edge). The benches' ideal supply stops far less often: one long transient in about a hundred in each CI run.
-- A `signoff run` of signoff/haadelta.toml with trtol = 50 and the clock-edge breakpoints, on 8 cores on 2026-12-22 (the netlists and options of commit ec167e8), took 26.1 minutes and 165 minutes of CPU time, against 44 minutes and 4.9 CPU-hours for the whole of .ci/run on 782717a. It had no wrong clock. One transient stopped: at ss_1p08V_m40C in the fast range, the density conversion at 95% of span, at 1.470 us, 5.4 ns after the first clock edge after reset, while the comparator regenerated from the integrator that reset had left at zero (its outputs near 0.5 V, time steps grown to 0.23 ns). The same case ran through in the run with trtol = 50 and no clock-edge breakpoints, which stopped nowhere but flipped one bit; offset sample 16 now runs through. The six rows that the density bench measures have no figure at that case and are on the pending list. In the same run the snr row read 71.68 dB at ff_1p08V_85C in the slow range, against 72.19 dB in the run without the breakpoints and 71.57 dB with trtol = 7: the step-law fit moves by that much with the time steps.
+- A `signoff run` of signoff/haadelta.toml with trtol = 50 and the clock-edge breakpoints, on 8 cores on 2026-12-22 (the netlists and options of commit ec167e8), took 26.1 minutes and 165 minutes of CPU time, against 44 minutes and 4.9 CPU-hours for the whole of .ci/run on 782717a. It had no wrong clock. One transient stopped: at ss_1p08V_m40C in the fast range, the density conversion at 95% of span, at 1.470 us, 5.4 ns after the first clock edge after reset, while the comparator regenerated from the integrator that reset had left at zero (its outputs near 0.5 V, time steps grown to 0.23 ns). The same case ran through in the run with trtol = 50 and no clock-edge breakpoints, which stopped nowhere but flipped one bit; offset sample 16 now runs through. The six rows that the density bench measures have no figure at that case and are on the pending list. In the same run the snr row read 71.68 dB at ff_1p08V_85C in the slow range, against 72.19 dB in the run without the breakpoints and 71.57 dB with trtol = 7: the step-law fit moves by that much with the time steps. A 4-clock deck of the stopped conversion, run again with a source of 0.2, 2 or -2 mV in series with the comparator's outn input, ran through each time: the first decision after reset is made on an integrator that reset left at zero, so the comparator regenerates from its own mismatch alone in every conversion. One deck cannot tell that cause from any other small change that moves a stop, but stops during that regeneration were seen before (above); a first decision on a defined input (for example Ci released one phase before it, so that the first p2 integrates vin - vrefn) is the circuit change left to try.
 - The density and snr benches fitted the same step, droop and comparator benches at every corner, 500 modulator clocks twice over. They now share one run of them: the first bench to reach the fit runs them under a file lock in the run's spec/fits folder, keyed by the corner's header, its netlist and the decks, and the other reads the parameters that it wrote. The offset bench converts 16 clocks in place of 32, which the corrected estimate needs no more of at a 5 mV offset; its twenty samples read -5.31 to +5.42 mV at 3 sigma in that run, against -5.09 to +5.14 mV from nineteen samples of 32 clocks.
 - `make convert VIN=0.6` alone on 2026-12-22 (tt_1p20V_27C, fast range, nothing else running) took 137 s of ngspice analysis time, 46,970 time points and 170,750 Newton iterations, against 231 s, 91,167 points and 298,408 iterations with trtol = 7; the plan asks 60 s and this step about 120 s.
 - .ci/run on a fresh clone of commit ec167e8 with an empty HOME, held to two cores by `taskset -c 0,1` (so JOBS was 2), exited 0 on 2026-12-22 after 78.7 minutes, with 9,196 s of user and 30 s of system CPU time. ota, cmfb and comparator ended SIGNOFF PASS and haadelta SIGNOFF OPEN (spec 16 of 23 items in 4,587 s, faults 3 of 3 in 14 s, lock 2 of 2). Its values.csv and every density log equal those of the 8-core run above. Only the density decks print ngspice's analysis time; their fifty conversions took 7,163 s. For about the first 24 minutes the make drivers runs held six of the other cores.

@@ -276,6 +276,14 @@ vwire m3 19.6 [expr {$yf - 4.515 + 1.29 * 1}] [expr {$ye4 - 2.19}]
 vwire m3 0 [expr {$yf - 7.15}] [expr {$yf - 4.515 + 1.29 * 6 + 0.395}]
 rect m1 -2 [expr {$yf - 5.27}] 2 [expr {$yf - 4.92}]
 rect m1 -2 [expr {$yf + 4.91}] 2 [expr {$yf + 5.28}]
+# fill the gap from the bottom dummy's gate strip down to the ring, both vss
+# The ring merges with the ground rail into wide metal, beside which M1.e
+# asks 0.22 um, more than the 0.185 um gap that the generator leaves. The
+# fill stops 0.3 um short of the strap, so each notch left runs 0.3 um,
+# under the 1 um run from which M1.e applies.
+foreach s {-1 1} {
+    rect m1 [expr {$s * 2.3}] [expr {$yf - 5.2}] [expr {$s * 18.94}] [expr {$yf - 4.9}]
+}
 
 # draw the ground rail under the sinks
 rect m1 -20.02 [expr {$yf - 7.3}] 20.02 [expr {$yf - 5.27}]

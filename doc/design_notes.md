@@ -82,6 +82,7 @@ Accepted points are those written to the raw file; ngspice's own count of time p
 
 - The OTA's output cascodes drawn as four 7.5 um fingers lost 7 dB of extracted gain at tt in the fast range (81.8 to 74.7 dB): the narrow fingers need about 30 mV more gate drive, which pulled the sink drains from 0.27 to 0.24 V, towards triode. They are drawn as single 30 um fingers. The sinks sit only 20 to 30 mV above their knee, so any change to the cascodes' width must be checked on the extracted gain.
 - The first symmetric comparator had about -1.4 mV of offset in its extraction, and its own bench failed 22 to 36 of 72 decisions at +-1 mV. Couplings of a few hundredths of a fF turn into 10 to 15 mV/fF of offset here. The clock risers moved to Metal5, the crossing stubs were matched, and a longer Metal3 arm on x1 balances the rest; the extracted trip point is now within -0.4 to +0.1 mV at every corner and input common mode.
+- M1.e asks 0.22 um of space beside Metal1 wider than 0.3 um over a run of more than 1 um. In the OTA, the sinks' ring merges with the ground rail into wide metal, and the generator leaves 0.185 um between the ring and the bottom dummy's gate strip, over 17 um on each side of the centre strap. The kit's KLayout deck does not report it: the strip, the strap, the ring and the rail are one polygon, and its M1.e check measures between polygons. Metal1 fills the gap, on vss like both sides, and stops 0.3 um short of the strap. With that 0.3 um the extracted netlist that the benches simulate is unchanged by the fill, to the last digit that Magic writes, so the figures of the last signoff run stand for this layout; no gap, or 0.6 or 0.9 um, moves vbn's capacitance to vss by 0.1 to 0.2 aF.
 - The ota_gain bench's servo had a gain of 1e6, so ctl settled only once the output error was under a picovolt, and the operating point failed on the extracted OTA at the ss corners. A gain of 1e4 still holds the output within about 10 uV of the target.
 
 ## Mismatch of the comparator and the DDA

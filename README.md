@@ -124,7 +124,7 @@ The second runs flow/run.sh, which takes rtl/ through the kit's stock OpenROAD f
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row in the `signoff run` of signoff/haadelta.toml that `.ci/run` made in a fresh clone of commit ec167e8 on 2026-12-22, held to two cores (`taskset -c 0,1`), over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. .ci/run took 79 minutes and 2.6 hours of CPU time on the two cores and exited 0; the verdict of signoff/haadelta.toml is SIGNOFF OPEN (every row that fails is on the pending list), and ota, cmfb and comparator end SIGNOFF PASS.
+The datasheet (doc/datasheet.md) gives every figure with its minimum, typical and maximum, and the main curves. The table below gives the worst case of each row in the `signoff run` of signoff/haadelta.toml that `.ci/run` made in a fresh clone of commit ec167e8 on 2026-12-22, held to two cores (`taskset -c 0,1`), over the five corners and both ranges. Transistor rows simulate the OTA, the DDA and the comparator from their extracted layouts and the rest from the schematics; the model rows come from the model fitted at each corner from block benches on the same netlists. .ci/run took 79 minutes and 2.6 hours of CPU time on the two cores and exited 0; the verdict of signoff/haadelta.toml is SIGNOFF OPEN (every row that fails is on the pending list), and ota, cmfb and comparator end SIGNOFF PASS. The same kind of run on commit d518aef, whose OTA layout adds Metal1 fill beside the sinks' ring and extracts to the same simulated netlist, gave every figure of the table unchanged, in 83 minutes and 2.7 hours of CPU time, and the same verdicts.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|

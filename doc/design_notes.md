@@ -113,6 +113,7 @@ Accepted points are those written to the raw file; ngspice's own count of time p
 - The density and snr benches fitted the same step, droop and comparator benches at every corner, 500 modulator clocks twice over. They now share one run of them: the first bench to reach the fit runs them under a file lock in the run's spec/fits folder, keyed by the corner's header, its netlist and the decks, and the other reads the parameters that it wrote. The offset bench converts 16 clocks in place of 32, which the corrected estimate needs no more of at a 5 mV offset; its twenty samples read -5.31 to +5.42 mV at 3 sigma in that run, against -5.09 to +5.14 mV from nineteen samples of 32 clocks.
 - `make convert VIN=0.6` alone on 2026-12-22 (tt_1p20V_27C, fast range, nothing else running) took 137 s of ngspice analysis time, 46,970 time points and 170,750 Newton iterations, against 231 s, 91,167 points and 298,408 iterations with trtol = 7; the plan asks 60 s and this step about 120 s.
 - .ci/run on a fresh clone of commit ec167e8 with an empty HOME, held to two cores by `taskset -c 0,1` (so JOBS was 2), exited 0 on 2026-12-22 after 78.7 minutes, with 9,196 s of user and 30 s of system CPU time. ota, cmfb and comparator ended SIGNOFF PASS and haadelta SIGNOFF OPEN (spec 16 of 23 items in 4,587 s, faults 3 of 3 in 14 s, lock 2 of 2). Its values.csv and every density log equal those of the 8-core run above. Only the density decks print ngspice's analysis time; their fifty conversions took 7,163 s. For about the first 24 minutes the make drivers runs held six of the other cores.
+- .ci/run on a fresh clone of commit d518aef (the OTA's Metal1 fill for M1.e), set up the same way, exited 0 on 2026-12-24 after 83.1 minutes, with 9,820 s of user and 50 s of system CPU time; nothing else ran on its two cores. ota, cmfb and comparator ended SIGNOFF PASS and haadelta SIGNOFF OPEN (spec 16 of 23 items in 4,848 s, faults 3 of 3, lock 2 of 2), with the same figures and the same stopped density conversion at 1.47017 us as the run of ec167e8.
 
 ## Measurement
 
